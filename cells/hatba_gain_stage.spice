@@ -18,9 +18,12 @@ xm3n o2n vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd
 * A larger Rz lifts the phase margin but leaves a doublet that slows the 0.1% settling.
 * The MIM bottom plate sits on the low-impedance o2.
 xrzp o1p zp vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-xccp zp o2p sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* two 30 x 20.3 um units, 1.237 pF each; the kit's generator draws no MIM over 30 um a side
+xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
+xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
 xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-xccn zn o2n sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
+xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
 
 * wire loads, estimated until the block is drawn
 cw_o2p o2p vss 15f

@@ -39,7 +39,7 @@ DEVICES = (
     Device("hatba_cmfb", "dda_pair", "nfet_03v3_nvt", 19e-6, 18.8, 0.9, 2),
 )
 
-# Cc is the 35 um by 35 um MIM, Rz the 5.5 um res_high_po unit
+# Cc is two 30 um by 20.3 um MIM units, Rz the 5.5 um res_high_po unit
 CC = 2.47e-12
 RZ = 770.0
 BETA = 1.1e3 / 3.1e3
