@@ -18,8 +18,11 @@ vdiffp outp cm 0
 vdiffn cm outn 0
 
 * blocks under test
-xbias ibias en vbn vbp vdd 0 hatba_bias
+xbias ibias en enb vbn vbp vdd 0 hatba_bias
 xdda outp outn vocm vcmfb vbn en vdd 0 hatba_cmfb
+
+* enb wire to the gain stage's clamps
+cw_enb enb 0 10f
 
 * stage-1 load shares with their drains held at the o1 level
 xcmfbp o1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9

@@ -1,6 +1,6 @@
 * HATBA bias lines
 
-.subckt hatba_bias ibias en vbn vbp vdd vss
+.subckt hatba_bias ibias en enb vbn vbp vdd vss
 
 * take the 10 uA reference
 * 10 uA, the unit of every NMOS source (5 um per 10 uA)
@@ -29,8 +29,5 @@ xleg vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.
 xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.4 l=1 nf=2 ad=3.103 as=6.206 pd=21.98 ps=43.96
 * lifts vbp when disabled, no DC current
 xclampp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load, estimated until the block is drawn, then removed
-cw_enb enb vss 5f
 
 .ends hatba_bias

@@ -1,8 +1,8 @@
 * HATBA core
 .subckt hatba_core inp inn outp outn drvp drvn vocm ibias en vdd vss
-xbias ibias en vbn vbp vdd vss hatba_bias
+xbias ibias en enb vbn vbp vdd vss hatba_bias
 xin vxp vxn o1p o1n vbn vbp vcmfb vdd vss hatba_input_pair
-xgain o1p o1n o2p o2n vbn vdd vss hatba_gain_stage
+xgain o1p o1n o2p o2n vbn en enb vdd vss hatba_gain_stage
 xfol o2p o2n drvp drvn vbn vdd vss hatba_follower
 xcmfb outp outn vocm vcmfb vbn en vdd vss hatba_cmfb
 xfb inp inn vxp vxn outp outn vss hatba_feedback
@@ -11,4 +11,5 @@ xfb inp inn vxp vxn outp outn vss hatba_feedback
 cw_vbn vbn vss 30f
 cw_vbp vbp vss 10f
 cw_vcmfb vcmfb vss 10f
+cw_enb enb vss 10f
 .ends hatba_core

@@ -1,5 +1,5 @@
 * HATBA gain stage
-.subckt hatba_gain_stage o1p o1n o2p o2n vbn vdd vss
+.subckt hatba_gain_stage o1p o1n o2p o2n vbn en enb vdd vss
 
 * lvt drivers
 * 210 uA at gm/ID 14 and ss_cold, gm2 3 mS; Vdsat 0.11 V fits under the follower gate at the 0.9 V peak
@@ -13,17 +13,26 @@ xm3p o2p vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd
 xm3n o2n vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * Miller compensation
-* Cc 2.47 pF sets the loop crossover near 35 MHz with beta 0.355
+* Cc 2.77 pF sets the loop crossover near 40 MHz with beta 0.355; sized up with the wider pair's gm1
+* to hold the phase margin above 74 deg at ff_cold
 * Rz 770 Ohm, about 2.3/gm2, puts the zero in the left half plane near 150 MHz
 * A larger Rz lifts the phase margin but leaves a doublet that slows the 0.1% settling.
 * The MIM bottom plate sits on the low-impedance o2.
 xrzp o1p zp vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-* two 30 x 20.3 um units, 1.237 pF each; the kit's generator draws no MIM over 30 um a side
-xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
-xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
+* two 30 x 22.7 um units, 1.38 pF each; the kit's generator draws no MIM over 30 um a side
+xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
+xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
 xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
-xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=20.3
+xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
+xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
+
+* hold the stage off when disabled
+* o1 at vdd turns the driver off, so the o2 clamp takes only the driver's leakage
+* and the followers' gates sit at 0 V. Minimum-size, so no DC current and under 1 fF on each node.
+xoffp o1p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn o1n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampp o2p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampn o2n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated until the block is drawn
 cw_o2p o2p vss 15f

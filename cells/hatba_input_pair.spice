@@ -2,9 +2,11 @@
 .subckt hatba_input_pair vxp vxn o1p o1n vbn vbp vcmfb vdd vss
 
 * lvt pair
-* gm/ID 19.5 at ss_cold, gm1 1.8 mS; L 1 for gm/gds near 100, 80 um2 for matching
-xm1p o1p vxp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xm1n o1n vxn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* L 1 for gm/gds near 100. W 160, twice the first sizing: deeper weak inversion lifts gm1 and
+* brings the input noise at ss_hot from 15.45 to 14.17 nV/rtHz, 160 um2 each for matching.
+* Drawn as four units of five 8 um fingers per side, common centroid.
+xm1p o1p vxp tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=20 ad=27.84 as=27.84 pd=198.96 ps=198.96
+xm1n o1n vxn tail vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=20 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 * tail
 * 20 bias units, 200 uA; Vdsat 0.1 V leaves 0.09 V of margin at ss_cold

@@ -27,7 +27,7 @@ class Device:
 # gm/ID values are those of the netlists at ss_cold, where the sheet is read
 # The kit's nfet_03v3_nvt bins end at L = 0.908 um, so the DDA pair uses 0.9 um
 DEVICES = (
-    Device("hatba_input_pair", "pair", "nfet_01v8_lvt", 93e-6, 19.5, 1.0, 10),
+    Device("hatba_input_pair", "pair", "nfet_01v8_lvt", 93e-6, 22.3, 1.0, 20),
     Device("hatba_input_pair", "tail", "nfet_01v8", 186e-6, 15.8, 1.0, 20),
     Device("hatba_input_pair", "fixed_load", "pfet_01v8_lvt", 19e-6, 11.9, 1.0, 2),
     Device("hatba_input_pair", "cmfb_load", "pfet_01v8_lvt", 74e-6, 11.9, 1.0, 8),
@@ -39,8 +39,8 @@ DEVICES = (
     Device("hatba_cmfb", "dda_pair", "nfet_03v3_nvt", 19e-6, 18.8, 0.9, 2),
 )
 
-# Cc is two 30 um by 20.3 um MIM units, Rz the 5.5 um res_high_po unit
-CC = 2.47e-12
+# Cc is two 30 um by 22.7 um MIM units, Rz the 5.5 um res_high_po unit
+CC = 2.77e-12
 RZ = 770.0
 BETA = 1.1e3 / 3.1e3
 RL = 3.1e3
