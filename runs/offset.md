@@ -1,6 +1,6 @@
 # Input offset from mismatch
 
-HATBA has no trim, so its input offset is set by device mismatch. The transistor share comes mainly from the input pair and the stage-1 loads. The six feedback resistors add their own share because they carry the 0.2 V between the mixer's common mode and the output common mode, so a resistor mismatch unbalances the currents into vxp and vxn. The offset bench (benches/offset.sp) ties both mixer inputs to 0.9 V, finds the operating point, and divides the differential output by the gain of two.
+HATBA has no trim, so its input offset is set by device mismatch. The transistor share comes from the MOSFETs of the OTA, the DDA and the bias block. The six feedback resistors add their own share because they carry the 0.2 V between the mixer's common mode and the output common mode, so a resistor mismatch unbalances the currents into vxp and vxn. The offset bench (benches/offset.sp) ties both mixer inputs to 0.9 V, finds the operating point, and divides the differential output by the gain of two.
 
 Every figure below comes from the schematic of commit a059635 with its estimated wire loads. No layout is extracted yet, and no figure here comes from the behavioural model.
 
@@ -17,11 +17,11 @@ ngspice looks a parameter up from the innermost subcircuit outwards, so a wrappe
 
 Copies of cells/hatba_*.spice and benches/surroundings.spice were written under build/ with sed, with every instance of the suppressed kind renamed to its wrapper. Each cell copy carries its own wrappers, because `signoff sim` requires every subcircuit that a schematic uses to be defined in that schematic. A copy of benches/offset.sp includes the copied surroundings, and a copy of signoff/hatba.toml points its `schematic` and the offset `deck` at the copies. Nothing in cells/, benches/ or signoff/ was changed, and the copies are not kept.
 
-| Run | Kit devices with mismatch | Devices wrapped to zero |
+| Run | Devices with mismatch | Devices wrapped to zero |
 |---|---|---|
 | Resistors only | the ten res_high_po (six feedback units, two Rz, two DDA degeneration) | all 39 MOSFETs of the cells and the bench's two ibias mirror pfets |
 | Transistors only | all 39 MOSFETs of the cells and the bench's two ibias mirror pfets | the ten res_high_po |
-| Neither, as a check | none | every MOSFET and every res_high_po |
+| Neither, as a check | the four MIM units only | every MOSFET and every res_high_po |
 | Full | every device | none, the sign-off bench as it stands |
 
 The four MIM units keep their mismatch in every run. They carry no DC current, so they cannot move the operating point. In the check run all 30 samples gave the same output (-6.7e-13 mV), so the wrappers leave no mismatch on the devices that they hold.
@@ -57,7 +57,7 @@ The full tt run of 30 samples repeats the sign-off row's 1.51 mV. The two extrem
 
 ## Shares against the budget
 
-The resistor and transistor shares add in squares to sqrt(0.557^2 + 1.408^2) = 1.514 mV, against 1.513 mV from the full run at tt with the same seeds. The match is closer than 30 samples can resolve, and it shows no interaction between the two shares. Note that the copies do not reproduce the full run sample by sample. The transistors-only samples follow the full run's closely (correlation 0.94), and the full run less the transistors-only run leaves 0.51 mV for the resistors. The resistors-only samples do not follow that remainder (correlation 0.15), so the resistors take other values there than in the full run, and only the sigmas can be compared.
+The resistor and transistor shares add in squares to sqrt(0.557^2 + 1.408^2) = 1.514 mV, against 1.513 mV from the full run at tt with the same seeds. The match is closer than 30 samples can resolve, so it shows only that the two shares add as independent ones would. Note that the copies do not reproduce the full run sample by sample. The transistors-only samples follow the full run's closely (correlation 0.94), and the full run less the transistors-only run leaves 0.51 mV for the resistors. The resistors-only samples do not follow that remainder (correlation 0.15), so the resistors take other values there than in the full run, and only the sigmas can be compared.
 
 | Share | Schematic, 30 samples at tt | Budget in HATBA architecture, Power, noise and offset |
 |---|---|---|
