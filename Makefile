@@ -52,8 +52,12 @@ test:
 agreement:
 	$(PYTHON) -m hatba.agreement build/signoff/hatba/spec
 
+# shortest benches at the crossings of the ranges, recorded in runs/
+crossings:
+	$(PYTHON) -m hatba.crossings
+
 # parts not built yet fail here, so no run mistakes them for a result
-model sndr datasheet layout crossings:
+model sndr datasheet layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
