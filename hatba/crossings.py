@@ -1,6 +1,7 @@
 # HATBA crossings
 
 import argparse
+import csv
 import math
 import re
 import subprocess
@@ -26,7 +27,7 @@ DIAGNOSTICS = (
 )
 
 Crossing = namedtuple("Crossing", "name process vdd temp passives")
-Row = namedtuple("Row", "name figure min max unit corners stretch")
+Row = namedtuple("Row", "name figure min max unit corners stretch about", defaults=("",))
 Result = namedtuple("Result", "value status")
 
 CROSSINGS = (
@@ -99,7 +100,8 @@ def rows(tables):
             if "min" not in entry and "max" not in entry:
                 raise CrossingError(f"row {name} has neither min nor max")
             found.append(Row(name, figure, entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                             tuple(entry.get("corners", ())), bool(entry.get("stretch", False))))
+                             tuple(entry.get("corners", ())), bool(entry.get("stretch", False)),
+                             entry.get("about", "")))
     if not found:
         raise CrossingError("the configuration holds no [[spec]] rows")
     return found
@@ -118,7 +120,12 @@ def netlist_kind(tables):
         entries = [table.get("library", {})] + list(table.get("cell", []))
         if any("layout" in entry or "parasitics" in entry for entry in entries):
             return "extracted layout"
-    return "schematic"
+    return "schematic with its estimated wire loads"
+
+
+def other_benches(tables, benches=BENCHES):
+    names = [entry.get("name", "") for table in reversed(tables) for entry in table.get("bench", [])]
+    return [name for name in names if name not in benches]
 
 
 # Bench output
@@ -153,6 +160,37 @@ def values(figures, name):
     return numbers
 
 
+def read_row_values(path, corner):
+    # A row that signoff sim voided or could not read is absent from values.csv, whatever its log printed.
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path.name}: not written")
+    found = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry.get("where") != corner:
+                continue
+            try:
+                number = float(entry["value"])
+            except (KeyError, TypeError, ValueError):
+                raise CrossingError(f"{path.name}: row {entry.get('row')} has no number") from None
+            found.setdefault(entry["row"], []).append(number)
+    return found
+
+
+def read_statuses(path):
+    # status column of table.md, by the row's about text or else its name
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path.name}: not written")
+    statuses = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 2:
+            statuses[cells[0]] = cells[-1]
+    return statuses
+
+
 def margin(row, value):
     # distance inside the nearer limit, negative outside
     sides = []
@@ -163,19 +201,23 @@ def margin(row, value):
     return min(sides)
 
 
-def judge(row, numbers):
+def judge(row, numbers, signoff_status=None):
+    # A row is met only where signoff sim also calls it met, so its own rules on a figure are kept.
     if not numbers:
         raise CrossingError(f"row {row.name}: no value")
     worst = min(numbers, key=lambda value: margin(row, value))
-    return Result(worst, "met" if margin(row, worst) >= 0 else "missed")
+    met = margin(row, worst) >= 0
+    if signoff_status is not None and not signoff_status.startswith("met"):
+        met = False
+    return Result(worst, "met" if met else "missed")
 
 
 def limit_text(row):
     if row.min is not None and row.max is not None:
-        return f"{row.min:g} to {row.max:g} {row.unit}"
+        return f"{row.min:g} to {row.max:g} {row.unit}".strip()
     if row.min is not None:
-        return f"{row.min:g} {row.unit} or more"
-    return f"{row.max:g} {row.unit} or less"
+        return f"{row.min:g} {row.unit} or more".replace("  ", " ")
+    return f"{row.max:g} {row.unit} or less".replace("  ", " ")
 
 
 # Runs
@@ -190,41 +232,61 @@ def command(config, name, out):
 
 
 def simulate(config, crossing, out, root=ROOT):
-    # The run folder is emptied by signoff, so the log sits beside it.
+    # Keep the log beside the run folder, because signoff empties that folder first.
     arguments = command(config, crossing.name, out)
-    print(f"crossings: {crossing.name}: {' '.join(arguments)}", flush=True)
+    print(f"crossings: {crossing.name}: started", flush=True)
     with open(Path(root) / out / f"{crossing.name}.log", "w") as log:
-        finished = subprocess.run(arguments, cwd=root, stdout=log, stderr=subprocess.STDOUT)
-    print(f"crossings: {crossing.name}: signoff sim exited {finished.returncode}", flush=True)
-    return finished.returncode
+        try:
+            finished = subprocess.run(arguments, cwd=root, stdout=log, stderr=subprocess.STDOUT)
+            code = finished.returncode
+        except OSError as error:
+            log.write(f"crossings: cannot start signoff: {error}\n")
+            code = 127
+    print(f"crossings: {crossing.name}: signoff sim exited {code}", flush=True)
+    return code
+
+
+def not_measured(log, row):
+    # signoff's own reason for a row with no value, if its log has one
+    prefix = f"row {row.name}, not measured: "
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith(prefix):
+                return "not measured: " + line[len(prefix):]
+    return f"signoff sim gave no value, see {log.name}"
 
 
 def collect(out, crossing, chosen, diagnostics=DIAGNOSTICS, root=ROOT):
-    # figures of one crossing, each a Result or an error text
-    results = {}
-    logs = {}
-    for figure in [row.figure for row in chosen] + [name for name, _ in diagnostics]:
-        bench, name = figure.split(".", 1)
-        if bench not in logs:
-            try:
-                logs[bench] = read_figures(Path(root) / run_folder(out, crossing) / "spec" / bench / crossing.name)
-            except CrossingError as error:
-                logs[bench] = CrossingError(str(error).replace(f"{Path(root)}/", ""))
-        if isinstance(logs[bench], CrossingError):
-            results[figure] = str(logs[bench])
+    # rows and figures of one crossing, each a Result or an error text
+    folder = Path(root) / run_folder(out, crossing) / "spec"
+    log = Path(root) / out / f"{crossing.name}.log"
+    judged = {}
+    try:
+        measured = read_row_values(folder / "values.csv", crossing.name)
+        statuses = read_statuses(folder / "table.md")
+    except CrossingError as error:
+        reason = f"signoff sim left no {error}, see {log.name}"
+        return {name: reason for name in [row.name for row in chosen] + [name for name, _ in diagnostics]}
+
+    # rows, as signoff sim measured them
+    voided = {}
+    for row in chosen:
+        if row.name in measured:
+            judged[row.name] = judge(row, measured[row.name], statuses.get(row.about or row.name))
+        else:
+            judged[row.name] = not_measured(log, row)
+            voided.setdefault(row.figure.split(".")[0], row.name)
+
+    # figures with no row, from benches whose rows were all measured
+    for name, _ in diagnostics:
+        bench, figure = name.split(".", 1)
+        if bench in voided:
+            judged[name] = f"no value, as the {bench} run gave none for row {voided[bench]}"
             continue
         try:
-            results[figure] = values(logs[bench], name)
+            judged[name] = Result(values(read_figures(folder / bench / crossing.name), figure)[-1], "")
         except CrossingError as error:
-            results[figure] = str(error)
-
-    judged = {}
-    for row in chosen:
-        found = results[row.figure]
-        judged[row.name] = found if isinstance(found, str) else judge(row, found)
-    for name, _ in diagnostics:
-        found = results[name]
-        judged[name] = found if isinstance(found, str) else Result(found[-1], "")
+            judged[name] = str(error).replace(f"{Path(root)}/", "")
     return judged
 
 
@@ -243,12 +305,13 @@ def revision(root=ROOT):
 
 def _cell(result):
     if isinstance(result, str):
-        return "no figure"
+        return "failed, no figure"
     text = f"{result.value:.4g}"
     return f"{text} {result.status}" if result.status else text
 
 
-def record(crossings, chosen, judged, kind, commit, config_path, out, diagnostics=DIAGNOSTICS):
+def record(crossings, chosen, judged, kind, commit, config_path, out, jobs=3, skipped=(),
+           diagnostics=DIAGNOSTICS):
     missed = [(crossing.name, row) for crossing in crossings for row in chosen
               if not isinstance(judged[crossing.name][row.name], str)
               and judged[crossing.name][row.name].status == "missed"]
@@ -257,21 +320,25 @@ def record(crossings, chosen, judged, kind, commit, config_path, out, diagnostic
 
     lines = ["# Crossings", ""]
     lines.append(
-        "The blocks were run once at each crossing of the specification's ranges that no CI corner covers. "
-        f"Every figure comes from the {kind}, on revision {commit}, and was made by `make crossings`. "
-        f"It writes {config_path}, which includes {CONFIG} and so its locked limits and benches, "
+        "The benches were run once at each crossing of the specification's ranges that no CI corner covers. "
+        f"Every figure comes from the {kind}, on commit {commit}, and was made by `make crossings`. "
+        f"It writes {config_path}, which includes {CONFIG} with its locked limits and benches "
         "and adds the crossings as corners. Each crossing then runs")
     lines += ["", "    " + " ".join(command(config_path, "CROSSING", out)), ""]
-    lines.append("with at most two crossings at a time. The noise, offset, power and model benches were not run.")
+    sentence = f"with at most {jobs} crossings at a time and one thread for each ngspice run."
+    if skipped:
+        names = ", ".join(skipped[:-1]) + " and " + skipped[-1] if len(skipped) > 1 else skipped[0]
+        sentence += f" The {names} {'benches were' if len(skipped) > 1 else 'bench was'} not run."
+    lines.append(sentence)
     lines += ["", "| Crossing | Process | vdd | Temperature | res, cap |", "|---|---|---|---|---|"]
     for crossing in crossings:
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.vdd:g} V | {crossing.temp:g} C "
                      f"| {crossing.passives or 'typical'} |")
 
     lines += ["", "## Rows", ""]
-    lines.append("Each figure is the worst value that its bench printed, marked met or missed against the "
-                 "row's limit. A row that the limits hold at fewer corners is judged here as well, "
-                 "and its corners are named beside it.")
+    lines.append("Each figure is the worst value at that crossing, marked met or missed against the row's limit. "
+                 "A row that the limits hold at fewer corners is judged here as well, and its corners are named "
+                 "beside it. A bench that failed to run shows as failed.")
     lines += ["", "| Row | Figure | Limit | " + " | ".join(crossing.name for crossing in crossings) + " |",
               "|---|---|---|" + "---|" * len(crossings)]
     for row in chosen:
@@ -291,13 +358,13 @@ def record(crossings, chosen, judged, kind, commit, config_path, out, diagnostic
     lines += ["", "## Outcome", ""]
     if missed:
         listed = ", ".join(f"{row.name} at {name}" for name, row in missed)
-        lines.append(f"Missed: {listed}.")
+        lines.append(f"These rows were missed: {listed}.")
     elif absent:
         lines.append("No measured row was missed.")
     else:
         lines.append("Every row was met at every crossing.")
     if absent:
-        lines += ["", "These figures were not measured, so their rows count as failed:", ""]
+        lines += ["", "These figures were not measured, so they count as failed:", ""]
         for name, figure in absent:
             lines.append(f"- {figure} at {name}: {judged[name][figure]}")
     return "\n".join(lines) + "\n", missed, absent
@@ -309,7 +376,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hatba.crossings")
     parser.add_argument("--out", default="build/crossings", help="run folders and the configuration")
     parser.add_argument("--record", default="runs/crossings.md")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="crossings at a time")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=3, help="crossings at a time")
     args = parser.parse_args(argv)
 
     # write the configuration
@@ -324,18 +391,19 @@ def main(argv=None):
         tables = configuration(config_path)
         chosen = bench_rows(rows(tables))
         kind = netlist_kind(tables)
+        skipped = other_benches(tables)
         commit = revision()
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    # run two crossings at a time
+    # run the crossings, one ngspice each
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(lambda crossing: simulate(config_path, crossing, out), CROSSINGS))
 
     # collect, judge and record
     judged = {crossing.name: collect(out, crossing, chosen) for crossing in CROSSINGS}
-    text, missed, absent = record(CROSSINGS, chosen, judged, kind, commit, config_path, out)
+    text, missed, absent = record(CROSSINGS, chosen, judged, kind, commit, config_path, out, args.jobs, skipped)
     (ROOT / args.record).write_text(text)
     print(f"crossings: wrote {args.record}")
     for name, row in missed:
@@ -343,9 +411,10 @@ def main(argv=None):
         print(f"crossings: {row.name} missed at {name}: {result.value:.4g} {row.unit} ({limit_text(row)})")
     for name, figure in absent:
         print(f"crossings: {figure} at {name}: {judged[name][figure]}", file=sys.stderr)
-    if absent:
+    if missed or absent:
+        print(f"crossings: {len(missed)} rows missed, {len(absent)} figures not measured", file=sys.stderr)
         return 1
-    print(f"crossings: {len(missed)} rows missed, every figure measured")
+    print("crossings: every row met at every crossing")
     return 0
 
 

@@ -92,7 +92,7 @@ def test_rows_follow_includes(tmp_path):
     chosen = crossings.bench_rows(found)
     assert [row.name for row in chosen] == ["bandwidth", "function", "hd3", "startup_common_mode"]
     assert chosen[2].corners == ("ss_cold", "ss_hot")
-    assert crossings.netlist_kind(tables) == "schematic"
+    assert crossings.netlist_kind(tables) == "schematic with its estimated wire loads"
 
 
 def test_layout_key_means_extracted(tmp_path):
@@ -146,26 +146,65 @@ def test_judge_picks_worst_in_both_orders():
         assert crossings.judge(GAIN, numbers) == (2.019, "met")
     assert crossings.judge(GAIN, [1.97, 2.0]) == (1.97, "missed")
     assert crossings.judge(SETTLING, [59.9]).status == "met"
+    assert crossings.judge(SETTLING, [59.9], "met on the schematic").status == "met"
+    assert crossings.judge(SETTLING, [59.9], "missed").status == "missed"
     with pytest.raises(CrossingError):
         crossings.judge(SETTLING, [])
 
 
-def test_record_marks_misses_and_missing_figures(tmp_path):
-    print("crossings: a run with one miss and one missing bench is recorded as failing")
+def test_reads_signoff_values(tmp_path):
+    print("crossings: values.csv is read for one crossing, table.md by about text or name")
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\nbandwidth,sf_cold,48.57,MHz,schematic\n"
+        "bandwidth,fs_cold,51.2,MHz,schematic\nsettling,sf_cold,33.5,ns,schematic\n")
+    assert crossings.read_row_values(tmp_path / "values.csv", "sf_cold") == {"bandwidth": [48.57],
+                                                                           "settling": [33.5]}
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| Closed-loop bandwidth | at least 25 | 48.57 | MHz | sf_cold | 48.57 | 48.57 | met on the schematic |\n"
+        "| settling | at most 60 |  |  |  |  |  | not measured |\n")
+    assert crossings.read_statuses(tmp_path / "table.md") == {"Closed-loop bandwidth": "met on the schematic",
+                                                             "settling": "not measured"}
+    with pytest.raises(CrossingError):
+        crossings.read_row_values(tmp_path / "absent.csv", "sf_cold")
+
+
+def write_run(root, values, logs):
+    spec = root / "build" / "sf_cold" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    (spec / "table.md").write_text("| Row | Status |\n|---|---|\n| bandwidth | met on the schematic |\n")
+    for bench, text in logs.items():
+        (spec / bench / "sf_cold").mkdir(parents=True)
+        (spec / bench / "sf_cold" / "run.log").write_text(text)
+
+
+def test_failed_run_is_recorded_as_failed(tmp_path):
+    print("crossings: a voided settle run fails its row and figures, though its log printed them")
     crossing = Crossing("sf_cold", "sf", 1.62, -40, None)
-    folder = tmp_path / "build" / "sf_cold" / "spec"
-    (folder / "ac" / "sf_cold").mkdir(parents=True)
-    (folder / "ac" / "sf_cold" / "run.log").write_text("bw_mhz = 20.5\n")
+    write_run(tmp_path, "bandwidth,sf_cold,20.5,MHz,schematic\n",
+              {"ac": "bw_mhz = 20.5\n", "settle": "t_settle_ns = 30\nout_cm_v = 0.7\nError: no such vector\n"})
+    (tmp_path / "build" / "sf_cold.log").write_text(
+        "row settling, not measured: 1 of 1 runs gave no value: at sf_cold, ngspice: Error\n")
     chosen = [BANDWIDTH, SETTLING]
-    judged = {"sf_cold": crossings.collect("build", crossing, chosen, (), tmp_path)}
+    diagnostics = (("settle.out_cm_v", "V"),)
+    judged = {"sf_cold": crossings.collect("build", crossing, chosen, diagnostics, tmp_path)}
     assert judged["sf_cold"]["bandwidth"] == (20.5, "missed")
-    assert "no run.log or post.log" in judged["sf_cold"]["settling"]
-    assert str(tmp_path) not in judged["sf_cold"]["settling"]
+    assert judged["sf_cold"]["settling"].startswith("not measured: 1 of 1 runs")
+    assert "settling" in judged["sf_cold"]["settle.out_cm_v"]
     text, missed, absent = crossings.record([crossing], chosen, judged, "schematic", "0123abcd",
-                                            "build/crossings.toml", "build", ())
+                                            "build/crossings.toml", "build", 3, ["noise"], diagnostics)
     assert [(name, row.name) for name, row in missed] == [("sf_cold", "bandwidth")]
-    assert absent == [("sf_cold", "settling")]
+    assert absent == [("sf_cold", "settling"), ("sf_cold", "settle.out_cm_v")]
     assert "| bandwidth | ac.bw_mhz | 25 MHz or more | 20.5 missed |" in text
-    assert "| settling | settle.t_settle_ns | 60 ns or less | no figure |" in text
-    assert "schematic, on revision 0123abcd" in text
+    assert "| settling | settle.t_settle_ns | 60 ns or less | failed, no figure |" in text
+    assert "schematic, on commit 0123abcd" in text and "The noise bench was not run." in text
     assert "Every row was met" not in text
+
+
+def test_run_with_no_output_fails_everything(tmp_path):
+    print("crossings: a crossing whose signoff sim wrote nothing fails every row and figure")
+    crossing = Crossing("fs_cold", "fs", 1.62, -40, None)
+    judged = crossings.collect("build", crossing, [BANDWIDTH], (("settle.out_cm_v", "V"),), tmp_path)
+    assert all(isinstance(result, str) and "values.csv" in result for result in judged.values())
+    assert set(judged) == {"bandwidth", "settle.out_cm_v"}
