@@ -9,8 +9,8 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 * invert en
 * no DC current, minimum length
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* no DC current, minimum size
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* no DC current; 1 um wide like its pull-up, the narrowest that the layout straps on two levels
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass the diode voltage to vbn
 * A transmission gate is used because an NMOS alone does not pass vbn (0.75 V)

@@ -38,11 +38,4 @@ xrefload refload refload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40.8 l=1 nf=4 ad=
 * no DC current, minimum size
 xoff vcmfb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, estimated until the block is drawn, then removed
-cw_sp1 sp1 vss 5f
-cw_sp2 sp2 vss 5f
-cw_sn1 sn1 vss 5f
-cw_sn2 sn2 vss 5f
-cw_refload refload vss 5f
-
 .ends hatba_cmfb

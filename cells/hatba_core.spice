@@ -7,9 +7,4 @@ xfol o2p o2n drvp drvn vbn vdd vss hatba_follower
 xcmfb outp outn vocm vcmfb vbn en vdd vss hatba_cmfb
 xfb inp inn vxp vxn outp outn vss hatba_feedback
 
-* bias and control lines across the blocks, estimated until the core is drawn
-cw_vbn vbn vss 30f
-cw_vbp vbp vss 10f
-cw_vcmfb vcmfb vss 10f
-cw_enb enb vss 10f
 .ends hatba_core

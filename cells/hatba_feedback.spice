@@ -11,9 +11,4 @@ xrin inn vxn vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 xrfn1 vxn fbn vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 xrfn2 fbn outp vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
-* wire loads, estimated until the block is drawn
-cw_vxp vxp vss 10f
-cw_vxn vxn vss 10f
-cw_fbp fbp vss 5f
-cw_fbn fbn vss 5f
 .ends hatba_feedback

@@ -34,9 +34,4 @@ xoffn o1n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xclampp o2p enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampn o2n enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, estimated until the block is drawn
-cw_o2p o2p vss 15f
-cw_o2n o2n vss 15f
-cw_zp zp vss 5f
-cw_zn zn vss 5f
 .ends hatba_gain_stage

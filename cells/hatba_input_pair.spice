@@ -22,8 +22,4 @@ xmfn o1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=
 xmcp o1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmcn o1n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* wire loads, estimated until the block is drawn
-cw_tail tail vss 10f
-cw_o1p o1p vss 10f
-cw_o1n o1n vss 10f
 .ends hatba_input_pair

@@ -33,7 +33,7 @@ DEVICES = (
     Device("hatba_input_pair", "cmfb_load", "pfet_01v8_lvt", 74e-6, 11.9, 1.0, 8),
     Device("hatba_gain_stage", "driver", "pfet_01v8_lvt", 210e-6, 14.2, 1.0, 20),
     Device("hatba_gain_stage", "driver_sink", "nfet_01v8", 210e-6, 15.5, 1.0, 20),
-    Device("hatba_follower", "follower", "nfet_01v8_lvt", 440e-6, 25.4, 0.5, 100),
+    Device("hatba_follower", "follower", "nfet_01v8_lvt", 440e-6, 25.4, 0.5, 50),
     Device("hatba_follower", "follower_sink", "nfet_01v8", 500e-6, 15.7, 1.0, 50),
     Device("hatba_bias", "bias_diode", "nfet_01v8", 10e-6, 15.8, 1.0),
     Device("hatba_cmfb", "dda_pair", "nfet_03v3_nvt", 19e-6, 18.8, 0.9, 2),
