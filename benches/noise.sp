@@ -12,15 +12,17 @@ xdut inp inn outp outn vocm ibias en vdd 0 hatba
 
 .control
 * vmixp alone carries the whole differential input, so its gain is the differential gain
-* The summary point keeps each device's share, so the feedback resistors can be shown to make noise.
+* The summary point keeps each device's share, which the post script sums for the feedback resistors.
 noise v(outp,outn) vmixp lin 1 1e6 1e6 1
 setplot noise1
+
+* write every contribution
+* The extracted core renames its devices, so no contribution is named here.
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat all
+
 let en_nv = inoise_spectrum*1e9
 echo "en_nv = $&en_nv"
-
-* refer the six feedback resistors alone to the input
-let feedback_out = sqrt({onoise_r.xdut.xcore.xfb.xrip.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrip.rhead}^2 + {onoise_r.xdut.xcore.xfb.xrfp1.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrfp1.rhead}^2 + {onoise_r.xdut.xcore.xfb.xrfp2.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrfp2.rhead}^2 + {onoise_r.xdut.xcore.xfb.xrin.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrin.rhead}^2 + {onoise_r.xdut.xcore.xfb.xrfn1.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrfn1.rhead}^2 + {onoise_r.xdut.xcore.xfb.xrfn2.rbody}^2 + {onoise_r.xdut.xcore.xfb.xrfn2.rhead}^2)
-let feedback_nv = feedback_out/(onoise_spectrum/inoise_spectrum)*1e9
-echo "feedback_nv = $&feedback_nv"
 .endc
 .end
