@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -15,6 +16,12 @@ class MeasureError(ValueError):
 
 Crossover = namedtuple("Crossover", "frequency phase_margin_deg crossings")
 Distortion = namedtuple("Distortion", "fundamental hd2_dbc hd3_dbc")
+Instance = namedtuple("Instance", "name nets cell where")
+Subcircuit = namedtuple("Subcircuit", "ports instances where")
+Resistor = namedtuple("Resistor", "path ends")
+
+POLY_RESISTOR = "sky130_fd_pr__res_high_po"
+FEEDBACK_NETS = "inp,inn,vxp,vxn,xfb_fbp,xfb_fbn,outp,outn"
 
 
 # Input checks
@@ -147,6 +154,177 @@ def read_wrdata(path, names=None):
             raise MeasureError(f"{path}: no vector {name}, the file holds "
                                f"{', '.join(vectors)}")
         picked[name] = vectors[key]
+    return picked
+
+
+# SPICE netlists
+
+def _logical_lines(path):
+    # join continuations, drop comments and control blocks
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read: {error}") from None
+    joined = []
+    in_control = False
+    for number, line in enumerate(lines, 1):
+        line = re.sub(r";.*|\s\$\s.*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if in_control:
+            in_control = line.lower() != ".endc"
+            continue
+        if line.lower() == ".control":
+            in_control = True
+        elif line.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path}:{number}: continuation with no line before it")
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([f"{path}:{number}", line])
+    if in_control:
+        raise MeasureError(f"{path}: .control has no .endc")
+    return joined
+
+
+def _instance(where, line):
+    # keep the fields before the first parameter
+    fields = line.split()
+    fields = [field for field in fields if field != "params:"]
+    bare = next((k for k, field in enumerate(fields) if "=" in field), len(fields))
+    if bare < 3:
+        raise MeasureError(f"{where}: cannot read the instance {line!r}")
+    return Instance(fields[0], fields[1:bare - 1], fields[bare - 1], where)
+
+
+def read_netlist(path):
+    # Read a run's deck and the files it includes from its own folder. The kit's model files
+    # lie outside that folder and are skipped, because poly resistors are known by their cell
+    # name and never looked for inside the models.
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    folder = path.resolve().parent
+    subcircuits = {}
+    top = []
+    pending = [path]
+    read = set()
+    while pending:
+        current = pending.pop(0)
+        if current.resolve() in read:
+            continue
+        read.add(current.resolve())
+        inside = None
+        for where, text in _logical_lines(current):
+            line = re.sub(r"\s*=\s*", "=", text.lower())
+            fields = line.split()
+            keyword = fields[0]
+
+            # follow includes within the run folder
+            if keyword in (".include", ".inc"):
+                if len(fields) != 2:
+                    raise MeasureError(f"{where}: cannot read the include {text!r}")
+                target = Path(text.split()[1].strip("'\""))
+                if not target.is_absolute():
+                    target = current.parent / target
+                if folder not in target.resolve().parents:
+                    continue
+                if not target.is_file():
+                    raise MeasureError(f"{where}: included file {target} does not exist")
+                pending.append(target)
+
+            # open and close subcircuits
+            elif keyword == ".subckt":
+                if inside is not None:
+                    raise MeasureError(f"{where}: .subckt inside {inside}")
+                if len(fields) < 2:
+                    raise MeasureError(f"{where}: .subckt with no name")
+                inside = fields[1]
+                if inside in subcircuits:
+                    raise MeasureError(f"{where}: {inside} is defined twice")
+                ports = [field for field in fields[2:] if "=" not in field and field != "params:"]
+                subcircuits[inside] = Subcircuit(ports, [], where)
+            elif keyword == ".ends":
+                if inside is None:
+                    raise MeasureError(f"{where}: .ends with no .subckt")
+                inside = None
+
+            # keep subcircuit instances
+            elif keyword.startswith("x"):
+                instance = _instance(where, line)
+                (subcircuits[inside].instances if inside else top).append(instance)
+        if inside is not None:
+            raise MeasureError(f"{current}: {inside} has no .ends")
+    return subcircuits, top
+
+
+def _is_poly_resistor(cell):
+    return cell == POLY_RESISTOR or cell.startswith(POLY_RESISTOR + "_")
+
+
+def _connect(instance, subcircuits):
+    ports = subcircuits[instance.cell].ports
+    if len(ports) != len(instance.nets):
+        raise MeasureError(f"{instance.where}: {instance.name} has {len(instance.nets)} nets, "
+                           f"{instance.cell} has {len(ports)} ports")
+    return dict(zip(ports, instance.nets))
+
+
+def _core_paths(subcircuits, instances, core, prefix=()):
+    for instance in instances:
+        path = prefix + (instance.name,)
+        if instance.cell == core:
+            yield ".".join(path)
+        elif instance.cell in subcircuits:
+            yield from _core_paths(subcircuits, subcircuits[instance.cell].instances, core, path)
+
+
+def core_resistors(subcircuits, top, core="hatba_core"):
+    # Name every net at the core level as the extracted netlist does, where a net n inside
+    # instance x1 becomes x1_n, so that one list of nets serves both netlists.
+    if core not in subcircuits:
+        raise MeasureError(f"the netlist defines no {core}")
+    paths = list(_core_paths(subcircuits, top, core))
+    if len(paths) != 1:
+        raise MeasureError(f"the circuit holds {len(paths)} instances of {core}, not one")
+
+    # walk down from the core
+    resistors = []
+    stack = [(core, paths[0], {port: port for port in subcircuits[core].ports}, "")]
+    while stack:
+        cell, path, names, prefix = stack.pop()
+        for instance in subcircuits[cell].instances:
+            nets = [names.get(net, net if net == "0" else prefix + net) for net in instance.nets]
+            if _is_poly_resistor(instance.cell):
+                if len(nets) != 3:
+                    raise MeasureError(f"{instance.where}: {instance.name} has {len(nets)} nets, "
+                                       "a poly resistor has 3")
+                resistors.append(Resistor(f"{path}.{instance.name}", tuple(nets[:2])))
+            elif instance.cell in subcircuits:
+                ports = _connect(instance, subcircuits)
+                inner = {port: nets[k] for k, port in enumerate(ports)}
+                stack.append((instance.cell, f"{path}.{instance.name}", inner,
+                              f"{prefix}{instance.name}_"))
+    return sorted(resistors)
+
+
+def feedback_resistors(resistors, nets):
+    # A resistor with one end on the network and one off it means a net is misnamed, so it
+    # fails rather than leave part of the network out. Shorted dummies are left out.
+    nets = set(nets)
+    picked = []
+    for resistor in resistors:
+        on = [end in nets for end in resistor.ends]
+        if all(on) and resistor.ends[0] != resistor.ends[1]:
+            picked.append(resistor)
+        elif any(on) and not all(on):
+            raise MeasureError(f"{resistor.path} joins {' and '.join(resistor.ends)}, "
+                               "only one of them a feedback net")
+    if not picked:
+        raise MeasureError(f"no {POLY_RESISTOR} joins two of {', '.join(sorted(nets))}")
+    untouched = nets - {end for resistor in picked for end in resistor.ends}
+    if untouched:
+        raise MeasureError(f"no feedback resistor ends on {', '.join(sorted(untouched))}")
     return picked
 
 
@@ -341,6 +519,47 @@ def startup_time(t, outp, outn, vocm, t_event, band=2e-3, cm_tolerance=20e-3):
         return 0.0, error
     last = np.flatnonzero(outside)[-1]
     return float(t[last + 1] - t_event), error
+
+
+# Noise
+
+def _device_totals(vectors):
+    # ngspice writes each device's total beside its parts, which are named as the total with a
+    # suffix (rbody_thermal, msky130_fd_pr__nfet_01v8.id), so a name that extends another is a part.
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    known = set(names)
+    return [name for name in names
+            if not any(name[:k] in known for k, char in enumerate(name) if char in "._")]
+
+
+def resistor_noise(vectors, resistors, row=0):
+    # Returns the resistors' output noise in V/rtHz, summed in squares.
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("no vector onoise_spectrum")
+    totals = _device_totals(vectors)
+    if not totals:
+        raise MeasureError("no device contributions (onoise_*) in the noise file")
+
+    # check that the file holds every contribution
+    output = float(np.real(vectors["onoise_spectrum"][row]))
+    summed = math.sqrt(sum(float(np.real(vectors[name][row])) ** 2 for name in totals))
+    if not math.isclose(summed, output, rel_tol=1e-6):
+        raise MeasureError(f"the {len(totals)} device contributions add up to {summed:.6g} V/rtHz, "
+                           f"onoise_spectrum is {output:.6g}, so some are missing")
+
+    # sum each resistor's own contributions
+    power = 0.0
+    for resistor in resistors:
+        pattern = re.compile(rf"onoise[._][a-z]+\.{re.escape(resistor.path)}\.")
+        own = [name for name in totals if pattern.match(name)]
+        if not own:
+            raise MeasureError(f"no noise contribution from {resistor.path}")
+        share = sum(float(np.real(vectors[name][row])) ** 2 for name in own)
+        if not share > 0:
+            raise MeasureError(f"{resistor.path} makes no noise, the poly resistor model is not "
+                               "giving thermal noise")
+        power += share
+    return math.sqrt(power)
 
 
 # Periodic records
@@ -561,6 +780,34 @@ def _startup_figures(args):
     return figures
 
 
+def _noise_figures(args):
+    vectors = read_wrdata(args.file)
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise MeasureError(f"{args.file}: no vector {name}")
+
+    # pick the point at f0
+    # wrdata all repeats the scale, which read_wrdata takes for one complex vector.
+    frequency = np.real(vectors["frequency"])
+    rows = np.flatnonzero(np.isclose(frequency, args.f0, rtol=1e-6, atol=0))
+    if rows.size != 1:
+        raise MeasureError(f"{args.file}: {rows.size} points at {args.f0:.4g} Hz, not one")
+    row = rows[0]
+    output, source = (float(np.real(vectors[name][row])) for name in ("onoise_spectrum", "inoise_spectrum"))
+    if not output > 0 or not source > 0:
+        raise MeasureError(f"{args.file}: no noise at {args.f0:.4g} Hz")
+
+    # find the feedback resistors
+    subcircuits, top = read_netlist(args.netlist)
+    nets = [net.strip().lower() for net in args.nets.split(",") if net.strip()]
+    resistors = feedback_resistors(core_resistors(subcircuits, top, args.core.lower()), nets)
+    print(f"measure noise: {len(resistors)} feedback resistors: "
+          f"{', '.join(resistor.path for resistor in resistors)}", file=sys.stderr)
+
+    share = resistor_noise(vectors, resistors, row)
+    return [("feedback_nv", share * source / output * 1e9)]
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m hatba.measure",
@@ -612,6 +859,15 @@ def _parser():
                          help="PIN,SUPPLY,UNTIL: columns of the ibias pin and its supply, disabled until UNTIL s")
     startup.add_argument("--time", default="time")
     startup.set_defaults(measure=_startup_figures)
+
+    noise = commands.add_parser("noise", help="feedback resistors' noise referred to the input")
+    noise.add_argument("file", help="every vector of the noise1 plot")
+    noise.add_argument("netlist", help="the run's deck, which includes its cells")
+    noise.add_argument("--f0", type=float, required=True)
+    noise.add_argument("--core", default="hatba_core")
+    noise.add_argument("--nets", default=FEEDBACK_NETS,
+                       help="feedback nets at the core level, comma-separated, x1_n for net n in x1")
+    noise.set_defaults(measure=_noise_figures)
 
     # add shared transient options
     for command in (settle, hd3, gain):
