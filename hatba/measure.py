@@ -21,7 +21,6 @@ Subcircuit = namedtuple("Subcircuit", "ports instances where")
 Resistor = namedtuple("Resistor", "path ends")
 
 POLY_RESISTOR = "sky130_fd_pr__res_high_po"
-FEEDBACK_NETS = "inp,inn,vxp,vxn,xfb_fbp,xfb_fbn,outp,outn"
 
 
 # Input checks
@@ -541,9 +540,10 @@ def resistor_noise(vectors, resistors, row=0):
         raise MeasureError("no device contributions (onoise_*) in the noise file")
 
     # check that the file holds every contribution
+    # The tolerance allows for six printed digits.
     output = float(np.real(vectors["onoise_spectrum"][row]))
     summed = math.sqrt(sum(float(np.real(vectors[name][row])) ** 2 for name in totals))
-    if not math.isclose(summed, output, rel_tol=1e-6):
+    if not math.isclose(summed, output, rel_tol=1e-5):
         raise MeasureError(f"the {len(totals)} device contributions add up to {summed:.6g} V/rtHz, "
                            f"onoise_spectrum is {output:.6g}, so some are missing")
 
@@ -787,7 +787,7 @@ def _noise_figures(args):
             raise MeasureError(f"{args.file}: no vector {name}")
 
     # pick the point at f0
-    # wrdata all repeats the scale, which read_wrdata takes for one complex vector.
+    # wrdata all writes the scale twice, which read_wrdata takes for one complex vector.
     frequency = np.real(vectors["frequency"])
     rows = np.flatnonzero(np.isclose(frequency, args.f0, rtol=1e-6, atol=0))
     if rows.size != 1:
@@ -865,7 +865,7 @@ def _parser():
     noise.add_argument("netlist", help="the run's deck, which includes its cells")
     noise.add_argument("--f0", type=float, required=True)
     noise.add_argument("--core", default="hatba_core")
-    noise.add_argument("--nets", default=FEEDBACK_NETS,
+    noise.add_argument("--nets", required=True,
                        help="feedback nets at the core level, comma-separated, x1_n for net n in x1")
     noise.set_defaults(measure=_noise_figures)
 

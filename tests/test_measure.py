@@ -28,7 +28,7 @@ def write_wrdata(path, columns):
         else:
             names.append(name)
             data.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
     for row in np.column_stack(data):
         lines.append(" " + "".join(f"{value: .8e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -593,3 +593,213 @@ def test_worst_both_orders():
         measure.worst([("tt", 35.0), ("ss_hot", float("nan"))], "max")
     with pytest.raises(MeasureError, match="sense"):
         measure.worst([("tt", 35.0)], "largest")
+
+
+# Feedback resistor noise
+
+CASES = ROOT / "tests" / "cases"
+FEEDBACK = ["inp", "inn", "vxp", "vxn", "xfb_fbp", "xfb_fbn", "outp", "outn"]
+SCHEMATIC_FEEDBACK = {
+    "xdut.xcore.xfb.xrfn1": ("vxn", "xfb_fbn"),
+    "xdut.xcore.xfb.xrfn2": ("xfb_fbn", "outp"),
+    "xdut.xcore.xfb.xrfp1": ("vxp", "xfb_fbp"),
+    "xdut.xcore.xfb.xrfp2": ("xfb_fbp", "outn"),
+    "xdut.xcore.xfb.xrin": ("inn", "vxn"),
+    "xdut.xcore.xfb.xrip": ("inp", "vxp"),
+}
+FLAT_FEEDBACK = {
+    "xdut.xcore.x0": ("vxp", "inp"),
+    "xdut.xcore.x12": ("xfb_fbn", "outp"),
+    "xdut.xcore.x2": ("xfb_fbp", "vxp"),
+    "xdut.xcore.x4": ("outn", "xfb_fbp"),
+    "xdut.xcore.x5": ("inn", "vxn"),
+    "xdut.xcore.x9": ("vxn", "xfb_fbn"),
+}
+RUN_DECK = """\
+* run at tt, 1.8 V, 27 C
+.include {kit}
+.include cells.spice
+.subckt hatba inp inn outp outn vocm ibias en vdd vss
+xcore inp inn outp outn outp outn vocm ibias en vdd vss hatba_core
+.ends hatba
+{core}
+xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
+xdut inp inn outp outn vocm ibias en vdd 0 hatba
+.control
+noise v(outp,outn) vmixp lin 1 1e6 1e6 1
+wrdata noise.dat all
+.endc
+.end
+"""
+
+
+def run_folder(tmp_path, flat):
+    # Lay out a run folder as signoff does, with the leaf cells in cells.spice. A kit file
+    # outside the folder redefines the core, so reading it would fail the test.
+    folder = tmp_path / "run"
+    folder.mkdir()
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt hatba_core a b\n.ends\n")
+    leaves = ["hatba_bias", "hatba_input_pair", "hatba_gain_stage", "hatba_follower", "hatba_cmfb",
+              "hatba_feedback"]
+    if flat:
+        cells = (CASES / "hatba_core_flat.spice").read_text()
+        core = ""
+    else:
+        cells = "\n".join((ROOT / "cells" / f"{leaf}.spice").read_text() for leaf in leaves)
+        core = (ROOT / "cells" / "hatba_core.spice").read_text()
+    cells += "\n" + (ROOT / "benches" / "surroundings.spice").read_text()
+    (folder / "cells.spice").write_text(cells)
+    deck = folder / "run.sp"
+    deck.write_text(RUN_DECK.format(kit=kit, core=core))
+    return deck
+
+
+def found_feedback(deck):
+    subcircuits, top = measure.read_netlist(deck)
+    resistors = measure.feedback_resistors(measure.core_resistors(subcircuits, top), FEEDBACK)
+    return {resistor.path: resistor.ends for resistor in resistors}
+
+
+def test_feedback_resistors_schematic(tmp_path):
+    print("noise finder: the six feedback resistors of the schematic, mid nodes as xfb_fbp")
+    deck = run_folder(tmp_path, flat=False)
+    assert found_feedback(deck) == SCHEMATIC_FEEDBACK
+
+    print("noise finder: the core's other poly resistors are found and left out")
+    subcircuits, top = measure.read_netlist(deck)
+    every = {resistor.path: resistor.ends for resistor in measure.core_resistors(subcircuits, top)}
+    assert len(every) == 10
+    assert every["xdut.xcore.xgain.xrzp"] == ("o1p", "xgain_zp")
+    assert every["xdut.xcore.xcmfb.xdegn"] == ("xcmfb_sn1", "xcmfb_sn2")
+
+
+def test_feedback_resistors_flat(tmp_path):
+    print("noise finder: the flat extracted core, renumbered, with a continuation and a dummy")
+    deck = run_folder(tmp_path, flat=True)
+    assert found_feedback(deck) == FLAT_FEEDBACK
+
+
+def test_feedback_resistors_reject(tmp_path):
+    deck = run_folder(tmp_path, flat=True)
+    cells = deck.parent / "cells.spice"
+    text = cells.read_text()
+
+    print("noise finder: a mid node under another name must fail")
+    cells.write_text(text.replace("xfb_fbp", "a_n1204_388#"))
+    with pytest.raises(MeasureError, match="only one of them a feedback net"):
+        found_feedback(deck)
+
+    print("noise finder: a net that no resistor reaches must fail")
+    cells.write_text(text.replace("X5 inn vxn", "X5 inn inn"))
+    with pytest.raises(MeasureError, match="no feedback resistor ends on inn$"):
+        found_feedback(deck)
+
+    print("noise finder: a core without poly resistors must fail")
+    cells.write_text(text.replace("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_po"))
+    with pytest.raises(MeasureError, match="no sky130_fd_pr__res_high_po joins"):
+        found_feedback(deck)
+
+    print("noise finder: unreadable lines, a missing core and a second core must fail")
+    cells.write_text(text.replace("X8 vss vss vss", "X8"))
+    with pytest.raises(MeasureError, match="cells.spice:12: cannot read the instance"):
+        found_feedback(deck)
+    cells.write_text(text.replace(".ends\n", ""))
+    with pytest.raises(MeasureError, match=".subckt inside hatba_core"):
+        found_feedback(deck)
+    cells.write_text(text.replace("hatba_core", "hatba_core_a"))
+    with pytest.raises(MeasureError, match="defines no hatba_core"):
+        found_feedback(deck)
+    cells.write_text(text)
+    deck.write_text(deck.read_text().replace(".control", "xdut2 inp inn o2 o3 vocm ibias en vdd 0 hatba\n.control"))
+    with pytest.raises(MeasureError, match="2 instances of hatba_core"):
+        found_feedback(deck)
+
+    print("noise finder: a missing deck or included file must fail")
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_netlist(deck.parent / "absent.sp")
+    cells.unlink()
+    with pytest.raises(MeasureError, match="cells.spice does not exist"):
+        measure.read_netlist(deck)
+
+
+def noise_columns(resistors, resistor_nv=3.0, gain=1.9):
+    # Build the noise1 vectors at 1 MHz, each device total beside its parts, as ngspice writes them.
+    devices = {f"onoise_r.{path}.{part}": resistor_nv * 1e-9 * weight
+               for path in resistors for part, weight in (("rbody", 0.94), ("rhead", 0.34))}
+    devices["onoise.m.xdut.xcore.xin.xm1p.msky130_fd_pr__nfet_01v8_lvt"] = 11e-9
+    devices["onoise_r.xenv.rmixp"] = 2.5e-9
+    columns = {}
+    for name, value in devices.items():
+        columns[name] = value
+        parts = [".id", ".1overf"] if name.startswith("onoise.m") else ["_thermal", "_1overf"]
+        columns[name + parts[0]] = value
+        columns[name + parts[1]] = 0.0
+    output = math.sqrt(sum(value**2 for value in devices.values()))
+    columns["onoise_spectrum"] = output
+    columns["inoise_spectrum"] = output / gain
+    resistor_out = math.sqrt(sum(value**2 for name, value in devices.items()
+                                 if any(f".{path}." in name for path in resistors)))
+    return columns, resistor_out / gain * 1e9
+
+
+def test_resistor_noise():
+    resistors = [measure.Resistor(path, ends) for path, ends in SCHEMATIC_FEEDBACK.items()]
+    columns, expected = noise_columns(SCHEMATIC_FEEDBACK)
+    vectors = {name: np.array([value]) for name, value in columns.items()}
+    share = measure.resistor_noise(vectors, resistors)
+    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+    print(f"resistor noise: expect {expected:.4f} nV/rtHz, got {share / gain * 1e9:.4f}")
+    assert share / gain * 1e9 == pytest.approx(expected, rel=1e-12)
+
+    print("resistor noise: a silent resistor must fail, never give a share")
+    silent = dict(vectors)
+    for name in silent:
+        if ".xrip." in name:
+            silent[name] = np.array([0.0])
+    silent["onoise_spectrum"] = np.array([math.sqrt(sum(
+        value[0]**2 for name, value in silent.items()
+        if name in measure._device_totals(silent)))])
+    with pytest.raises(MeasureError, match="xdut.xcore.xfb.xrip makes no noise"):
+        measure.resistor_noise(silent, resistors)
+
+    print("resistor noise: a resistor with no contribution and a short file must fail")
+    with pytest.raises(MeasureError, match="no noise contribution from xdut.xcore.x0"):
+        measure.resistor_noise(vectors, [measure.Resistor("xdut.xcore.x0", ("vxp", "inp"))])
+    short = {name: value for name, value in vectors.items() if "xm1p" not in name}
+    with pytest.raises(MeasureError, match="so some are missing"):
+        measure.resistor_noise(short, resistors)
+
+
+def test_noise_command(tmp_path):
+    deck = run_folder(tmp_path, flat=True)
+    columns, expected = noise_columns(FLAT_FEEDBACK)
+
+    # write the scale twice, as wrdata all does
+    table = {"frequency": np.array([1e6 + 1e6j])}
+    table.update({name: np.array([value]) for name, value in columns.items()})
+    path = write_wrdata(deck.parent / "noise.dat", table)
+
+    print("noise command: feedback_nv from the flat core's resistors")
+    nets = ",".join(FEEDBACK)
+    done = run_cli("noise", path, deck, "--f0", "1e6", "--nets", nets)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert figures(done.stdout) == {"feedback_nv": pytest.approx(expected, rel=1e-6)}
+
+    print("noise command: another frequency, a missing vector and a garbled file fail with no figure")
+    done = run_cli("noise", path, deck, "--f0", "2e6", "--nets", nets)
+    assert done.returncode != 0 and done.stdout == "" and "0 points at 2e+06 Hz" in done.stderr
+    del table["inoise_spectrum"]
+    missing = write_wrdata(deck.parent / "missing.dat", table)
+    done = run_cli("noise", missing, deck, "--f0", "1e6", "--nets", nets)
+    assert done.returncode != 0 and done.stdout == "" and "no vector inoise_spectrum" in done.stderr
+    garbled = deck.parent / "garbled.dat"
+    garbled.write_text(path.read_text().replace("e-09", "e-O9", 1))
+    done = run_cli("noise", garbled, deck, "--f0", "1e6", "--nets", nets)
+    assert done.returncode != 0 and done.stdout == "" and "not a number" in done.stderr
+
+    print("noise command: a missing noise file or netlist fails with no figure")
+    for arguments in ((deck.parent / "absent.dat", deck), (path, deck.parent / "absent.sp")):
+        done = run_cli("noise", *arguments, "--f0", "1e6", "--nets", nets)
+        assert done.returncode != 0 and done.stdout == "" and "no such file" in done.stderr
