@@ -48,7 +48,10 @@ WELL_MARGIN = 2.0
 MOS_DUMMY_FINGERS = 2
 
 # the met5 nets join the Miller capacitors' top plates to Rz
-MET5_NETS = ("zp", "zn")
+MET5_NETS = ("xgain_zp", "xgain_zn")
+
+# inner nets labelled, so that they keep their names in the extraction and under a fault
+PROBED = ("vxp", "vxn", "o1p", "o1n", "o2p", "o2n", "xfb_fbp", "xfb_fbn")
 
 # units per device, each drawn by the generator once and placed as often
 UNITS = {
@@ -176,11 +179,11 @@ def flatten(subckts, name=TOP, prefix="", mapping=None):
 
 
 def local_nets(devices):
-    # internal nets of a block are named by the block, as the extraction will
+    # a block's inner net is named as the extraction names it, xfb.fbp as xfb_fbp
     names = {}
     for device in devices:
         for net in device.nets:
-            names[net] = net.split(".")[-1]
+            names[net] = net.replace(".", "_")
     return names
 
 
@@ -869,16 +872,19 @@ class Layout:
                 self.via(VIA3, x, y, 0.2)
                 self.rect(M4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
                 self.via(VIA4, x, y, 0.8)
+                # the bar runs across the plates' middle and drops to the stack
+                bar = snap(sum((e.plate[1] + e.plate[3]) / 2 for e in entries) / len(entries))
                 xs = [x]
                 for entry in entries:
                     plate = entry.plate
+                    if not plate[1] + 0.6 <= bar <= plate[3] - 0.6:
+                        raise LayoutError(f"{entry.label}: its top plate does not reach the met5 bar")
                     for fraction in (0.25, 0.5, 0.75):
                         vx = snap(plate[0] + fraction * (plate[2] - plate[0]))
-                        self.via(VIA4, vx, y, 0.8)
+                        self.via(VIA4, vx, bar, 0.8)
                         xs.append(vx)
-                    if not plate[1] + 0.6 < y < plate[3] - 0.6:
-                        raise LayoutError(f"{entry.label}: its top plate does not reach the met5 bar")
-                self.rect(M5, min(xs) - 0.8, y - 0.8, max(xs) + 0.8, y + 0.8)
+                self.rect(M5, min(xs) - 0.8, bar - 0.8, max(xs) + 0.8, bar + 0.8)
+                self.rect(M5, x - 0.8, min(y, bar) - 0.8, x + 0.8, max(y, bar) + 0.8)
 
     def draw_stubs(self, row):
         for entry in row.entries:
@@ -970,7 +976,7 @@ class Layout:
 
     def draw_labels(self):
         ports = ("inp", "inn", "outp", "outn", "drvp", "drvn", "vocm", "ibias", "en", "vdd", "vss")
-        for port in ports:
+        for port in ports + PROBED:
             shapes = self.track_shapes.get(port)
             if not shapes:
                 raise LayoutError(f"port {port} has no metal to carry its label")
