@@ -5,14 +5,15 @@ CORNER ?= tt
 TEMP ?= 27
 B ?= function
 CONFIG = signoff/hatba.toml
+CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda signoff test agreement model sndr datasheet layout crossings clean
+.PHONY: all setup tables size bench oppoint dda draw layout signoff test agreement model sndr datasheet crossings clean
 
 all: signoff
 
 # install the tools the project imports
 setup:
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest gdstk
 
 # device tables and the sizing sheet
 tables:
@@ -39,13 +40,22 @@ oppoint:
 dda:
 	for corner in ss_cold ff_hot; do signoff sim $(CONFIG) dda_sweep --corner $$corner --out build/dda/$$corner || exit 1; done
 
-# sign-off of every row, every corner
-signoff:
+# the core's GDS, drawn by the kit's generators and one script
+draw:
+	$(PYTHON) -m hatba.layout
+
+# the drawn core matched to its schematic and extracted
+layout: draw
+	signoff extract $(CORE_CONFIG) hatba_core
+
+# sign-off of every row, every corner, on the extracted core
+signoff: draw
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 test:
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) signoff
 	$(MAKE) agreement
 
 # Tian loop gain at 1 kHz against A beta from the ac bench, after a sign-off run
@@ -57,7 +67,7 @@ crossings:
 	$(PYTHON) -m hatba.crossings
 
 # parts not built yet fail here, so no run mistakes them for a result
-model sndr datasheet layout:
+model sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -1,19 +1,20 @@
 # CPU time of each bench
 
-Each bench was run alone at each corner on this revision with `/usr/bin/time signoff sim signoff/hatba.toml BENCH --corner CORNER`, four runs at a time on the 8-core machine, on the schematic. CPU time is user plus system time of signoff, ngspice and the post script, in seconds. The offset bench runs its 30 mismatch samples at every corner here, while `signoff run` takes them at tt only.
+Each bench was run alone at each corner with `/usr/bin/time signoff sim signoff/hatba.toml BENCH --corner CORNER`, four runs at a time on the 8-core machine, on revision ac4be5b with the core drawn by `make draw` and extracted with capacitance (`parasitics = "c"`). CPU time is user plus system time of signoff, ngspice and the post script, in seconds. The offset bench runs its 30 mismatch samples at every corner here, while `signoff run` takes them at tt only. The oppoint and dda_sweep benches instantiate the schematic leaf blocks, because their figures are operating points that a capacitance extraction does not change.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|
-| ac | 1.5 | 1.4 | 1.5 | 1.5 | 1.6 | 7.5 |
-| dda_sweep | 2.7 | 3.4 | 2.5 | 3.4 | 2.4 | 14.3 |
-| function | 2.4 | 2.7 | 2.4 | 2.7 | 2.5 | 12.6 |
-| hd3 | 3.5 | 3.4 | 3.5 | 3.7 | 3.9 | 18.0 |
-| loop | 1.9 | 1.9 | 1.6 | 1.5 | 1.7 | 8.6 |
-| noise | 1.4 | 1.5 | 1.5 | 1.3 | 1.3 | 7.1 |
-| offset | 13.6 | 12.4 | 12.0 | 12.0 | 12.2 | 62.2 |
-| oppoint | 1.5 | 1.4 | 1.7 | 1.9 | 1.7 | 8.3 |
-| power | 1.7 | 1.6 | 1.6 | 1.7 | 1.7 | 8.3 |
-| settle | 2.8 | 2.9 | 2.9 | 3.1 | 2.7 | 14.3 |
-| startup | 7.4 | 8.0 | 7.8 | 7.5 | 8.4 | 39.1 |
+| ac | 7.5 | 7.0 | 6.7 | 7.7 | 7.1 | 35.9 |
+| dda_sweep | 1.3 | 2.0 | 1.4 | 6.8 | 1.7 | 13.1 |
+| disabled | 10.1 | 10.6 | 10.5 | 9.5 | 8.8 | 49.6 |
+| function | 14.2 | 15.0 | 14.6 | 14.2 | 14.8 | 72.7 |
+| hd3 | 30.2 | 29.8 | 28.3 | 30.3 | 31.3 | 150.0 |
+| loop | 7.9 | 7.5 | 6.3 | 7.7 | 8.0 | 37.4 |
+| noise | 5.5 | 5.6 | 5.9 | 6.9 | 5.8 | 29.8 |
+| offset | 32.2 | 35.1 | 32.9 | 32.3 | 31.9 | 164.3 |
+| oppoint | 1.2 | 1.3 | 1.3 | 1.1 | 1.2 | 6.1 |
+| power | 11.3 | 11.1 | 10.0 | 10.6 | 9.4 | 52.4 |
+| settle | 26.1 | 26.3 | 25.4 | 25.3 | 23.9 | 127.1 |
+| startup | 71.6 | 77.1 | 76.7 | 76.9 | 76.1 | 378.4 |
 
-The longest single run is the start-up bench, four copies of the whole circuit for 3 us, at about 8 s. A whole `signoff run signoff/hatba.toml` took 14 s of wall time for its spec check on the same machine.
+All 60 runs took 1117 s of CPU time, against 200 s for the eleven benches of the first cut on the schematic. The longest single run is the start-up bench, four copies of the whole circuit for 3 us, at about 77 s. The four copies of the extracted core weigh most, which is why the planted faults aim at the loop, hd3 and lvs checks.
