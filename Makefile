@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw layout signoff test agreement model sndr datasheet crossings clean
+.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr datasheet crossings clean
 
 all: signoff
 
@@ -48,6 +48,11 @@ draw:
 layout: draw
 	signoff extract $(CORE_CONFIG) hatba_core
 
+# the small picture of the drawn core in doc/img/ (KLayout's Python module)
+PYTHON_EXE ?= python3
+layout-png: draw
+	$(PYTHON_EXE) -m hatba.layout_png build/layout/hatba_core.gds doc/img/layout.png --size 700
+
 # sign-off of every row, every corner, on the extracted core
 signoff: draw
 	signoff run $(CONFIG)
@@ -63,7 +68,7 @@ agreement:
 	$(PYTHON) -m hatba.agreement build/signoff/hatba/spec
 
 # shortest benches at the crossings of the ranges, recorded in runs/
-crossings:
+crossings: draw
 	$(PYTHON) -m hatba.crossings
 
 # parts not built yet fail here, so no run mistakes them for a result
