@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second set of cases was found later by reading the plan and the specification. This table keeps each case that held, with its fix and the test or run that covers it. A case whose part is not built yet names the part that brings its test.
+The plan was reviewed before any design work by reading and hand calculation, and a second set of cases was found later by reading the plan and the specification. A third review read the plan's layout, model, fault and CI sections against the as-built netlists once the first cut worked on the schematic; its cases are the second table. Each table keeps every case that held, with its fix and the test or run that covers it. A case whose part is not built yet names the part that brings its test, and that part is listed in signoff/pending.
+
+Figures here that come from a sign-off run come from ``make signoff`` on revision 624e29b, on the extracted core (signoff/hatba.toml gives hatba_core its layout with parasitics c), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,11 +20,11 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - In a drawn core the follower sources, Rf, the DDA gates and the output are one net, so the loop cannot be opened on an extracted netlist.
      - serious
      - hatba_core has drvp and drvn as pins of their own, and hatba joins them to outp and outn. The loop bench opens both straps with Tian probes.
-     - loop bench at every corner. ``make agreement`` compares its T at 1 kHz with A times beta from the ac bench, within 1 dB (0.27 dB at worst in the sign-off run of this revision).
+     - loop bench at every corner, on the extracted core. ``make agreement`` compares its T at 1 kHz with A times beta from the ac bench, within 1 dB; the ac bench, and so this check, runs on the schematic leaves, as the limits file's note on the DC gain row asks.
    * - One configuration of kind models never runs DRC or LVS and simulates the schematic, so the extracted rows and the layout fault would never be judged.
      - serious
-     - The drawn core gets its layout keys in signoff/hatba.toml and a second configuration of kind analog.
-     - Comes with the layout, listed in signoff/pending.
+     - The drawn core gets its layout keys in signoff/hatba.toml and a second configuration of kind analog, signoff/hatba_core.toml.
+     - signoff/hatba_core.toml: DRC in Magic's full rules and the kit's KLayout deck, LVS, and dm_phase_margin on the extraction at every corner, with the deep n-well fault. Every row of signoff/hatba.toml runs on the extracted core.
    * - A pfet_01v8 driver needs 1.15 V of Vsg at ss_cold and starves the pair and its tail.
      - serious
      - The driver is pfet_01v8_lvt, L 1 um, which holds o1 at 0.84 V at ss_cold.
@@ -33,16 +35,16 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - ``make dda``, recorded in DDA sweep results: a 0.8 Vppd output moves the CMFB current by the equivalent of 0.35 to 0.44 mV of common mode. settle and hd3 print the output common mode.
    * - The planted fault "Rz shorted" costs about 9.5 degrees and is caught by no row.
      - serious
-     - The planted fault is "Cc typed as 0.2 pF" instead.
-     - Comes with the planted faults, listed in signoff/pending.
+     - The planted fault is "Cc typed as 0.2 pF" instead (tests/faults/cc_0p2pf.patch, rebuilt with ``make draw``).
+     - Fault entry cc_0p2pf in signoff/hatba.toml, which must fail spec:dm_phase_margin; a run by hand at tt gave -40.9 degrees. The same slip seen by a figure of the model comes with the model and is listed in signoff/pending.
    * - The CM loop can rest with both outputs near 0 V at ss_cold when the fixed load share exceeds the pair current, and a bench that starts from 0.9 V never sees it.
      - serious
      - The fixed share is 20 uA per side. The pair still draws about 35 uA per side at ss_cold with both outputs at 0 V, less than the plan's estimate of 65 uA, so the plan's 40 uA share left the state stuck for 1.8 us (see the design note Slow escape from the 0 V state).
      - startup bench at every corner, with the outputs held at 0 V and released, and with the mixer's common mode arriving after enable.
    * - At phase margins between 59 and 73 degrees the step rings across the 0.1% band, so the model's 15% agreement would be decided by chance.
      - serious
-     - The differential margin is 74.5 degrees at ff_hot and more elsewhere, a little under the plan's 76 degree aim, but the step overshoots by 0.001% or less at every corner.
-     - settle bench at every corner, and the run Settling against the Miller capacitor, where Cc stepped by 5% moves the settling time by about 6% with no jump. The model bench comes with the model.
+     - The differential margin on the extracted core is 68.0 degrees at ff_hot and 68.0 to 84.7 over the corners, under the plan's 76 degree aim, but the step overshoots by 0.023% of its size or less at every corner, under a quarter of the 0.1% band (settle.dat of the sign-off run read once with numpy), so the step enters the band once.
+     - settle bench at every corner, and the run Settling against the Miller capacitor, on the MIM units, where Cc stepped by 5% moves the settling time by 6 to 10% with no jump. The model bench comes with the model, listed in signoff/pending.
    * - An ideal ibias source with 10 MOhm across it drives the pin far above vdd while disabled and dumps that charge at enable.
      - serious
      - The benches feed ibias from a kit pfet mirror. en low grounds vbn and lifts vbp and vcmfb, and the ibias diode stays on.
@@ -54,11 +56,11 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - The CI estimate left out the faults and the extracted hd3 transient.
      - minor
      - hd3 starts from the operating point and the offset samples run at tt only.
-     - The record CPU time of each bench gives the CPU time of every bench at every corner.
+     - The record CPU time of each bench in runs/ gives the CPU time of every bench at every corner on the extracted core, 1117 CPU-seconds for the 60 runs.
    * - The offset budget left out the feedback resistors, which carry 0.2 V of common-mode difference.
      - minor
      - The resistor units are 2.85 um wide.
-     - offset bench, 30 samples at tt (1.87 mV sigma). The split into resistor and transistor shares has not been run.
+     - offset bench, 30 samples at tt on the extracted core (1.24 mV sigma in the sign-off run). The offset record in runs/ splits it on the schematic: 0.56 mV from the resistors only and 1.41 mV from the transistors only, 1.51 mV with both at tt, 1.57 at ss_cold and 1.47 at ff_hot.
    * - A pfet_01v8 diode in the DDA puts its native drains near 0.36 V at ss_cold, below the sources at a 0.9 V output, so the DDA reads the common mode low and raises it with swing.
      - serious
      - The DDA diodes and the stage-1 CMFB shares are pfet_01v8_lvt, which puts vcmfb at 0.80 V at ss_cold. A pfet_01v8 variant of the ss_cold sweep put every native device in triode and cut the CM gain elevenfold.
@@ -67,3 +69,66 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - serious
      - The start-up measurement counts a case as settled only when both outputs end within 20 mV of vocm. A latched case is reported as the whole window after its event.
      - startup_common_mode row (startup.cm_error_mv, 20 mV or less) at every corner, and tests/test_startup.py with a latched record.
+
+Review of the layout, model and fault plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - One 35 um MIM per Cc is over the kit generator's 30 um limit; in batch it draws 30 um instead, 26% low, and a configuration with no LVS would simulate the low Cc.
+     - serious
+     - Each Cc is two cap_mim_m3_1 units of 30 by 22.7 um, repeated as instances. hatba/layout.py refuses any size outside a generator's limits.
+     - LVS in signoff/hatba_core.toml; tests/test_layout.py (an oversized MIM is refused); the run Settling against the Miller capacitor, repeated on the units.
+   * - 14
+     - A fault planted in the netlist but not redrawn changes nothing that is simulated once the core is drawn, and ``make layout`` stops at LVS under the deep n-well fault.
+     - serious
+     - ``make draw`` writes the GDS only and every fault rebuilds with it; the follower's well, deep n-well and rings come from the netlist's body terminal.
+     - The three [[fault]] entries (cc_0p2pf, follower_body_vss, dnw_missing) in CI; tests/test_layout.py (a follower whose body is vss is drawn without its isolated well).
+   * - 15
+     - The extraction renumbers devices, so noise names that point into the schematic hierarchy fail, and a model bench that probes device points fails the same way.
+     - serious
+     - The noise bench's feedback share is summed by a post script that finds the res_high_po instances in the run's netlist; the probed inner nets are labelled in the top cell. The model bench's part comes with the model.
+     - noise bench at every corner on the extracted core (feedback_nv 7.29 nV/rtHz at tt, 8.55 at ss_hot, so the poly resistors make noise there); tests/test_measure.py on the schematic and a flat core. The model bench is listed in signoff/pending.
+   * - 16
+     - A fault with fails = spec:dm_phase_margin runs only that row, and a refitting model would keep agreeing with a faulted core.
+     - serious
+     - A second entry for the Cc slip, caught by a figure of the model.
+     - Comes with the model, listed in signoff/pending (fault_cc_model).
+   * - 17
+     - The generator's w is per finger, so passing the netlist's W draws nf times too much.
+     - minor
+     - The script divides W by nf, and refuses a device whose fingers do not split evenly into its drawn units.
+     - LVS in signoff/hatba_core.toml; tests/test_layout.py.
+   * - 18
+     - A dummy that shares a live diffusion stays in as an extra device.
+     - minor
+     - Every dummy has all its terminals on one net (its body net).
+     - LVS in signoff/hatba_core.toml.
+   * - 19
+     - Crossings added to signoff/hatba.toml would run in CI, and a new file in signoff/ must include locked limits of its name.
+     - minor
+     - ``make crossings`` writes its own configuration under build/.
+     - ``make crossings``, recorded in runs/ (Crossings); tests/test_crossings.py.
+   * - 20
+     - The plan's 100 V/us slew is not what the sizes give.
+     - minor
+     - The model uses half the tail current over Cc on each side.
+     - Comes with the model bench, listed in signoff/pending.
+   * - 21
+     - CPU time per run grows ten to fourteen times on the extracted core.
+     - minor
+     - Measured again on the extracted core before the faults were added.
+     - The record CPU time of each bench in runs/.
+   * - 22
+     - The sign-off noise bench gives one point at 1 MHz, so a noise-density curve cannot come from it.
+     - minor
+     - The datasheet's noise curve comes from the model, tagged model.
+     - Comes with ``make datasheet``, listed in signoff/pending.
