@@ -11,4 +11,4 @@ Two long shares hang on vcmfb, about 1.1 pF of gate, and the DDA's diode drives 
 Fix
 ---
 
-The CMFB shares are 1 um long and wide (80 um each), which puts the vcmfb pole at 70 to 115 MHz (DDA sweep results), and the DDA's degeneration keeps the common-mode crossover at 10 to 18 MHz. The sign-off run of this revision gives 69.4 to 84.5 degrees. The fixed share may stay short as well, because vbp is a static line.
+The CMFB shares are 1 um long and wide (80 um each), which puts the vcmfb pole at 70 to 115 MHz (DDA sweep results), and the DDA's degeneration keeps the common-mode crossover at 10 to 18 MHz. The schematic sign-off run of revision 75e3e59 gave 69.4 to 84.5 degrees, and `make signoff` on revision cb7b52b, on the extracted core, gives 71.1 to 85.2 degrees. The fixed share may stay short as well, because vbp is a static line.

@@ -11,4 +11,4 @@ The plan expected a follower Vgs of 0.52 V or less at ss_cold. The kit's nfet_01
 Fix
 ---
 
-The followers are 1000 um wide, deep in weak inversion (gm/ID 25), which brings their Vgs down to 0.57 V at ss_cold. The drivers are 400 um by 1 um at 210 uA, with a Vdsat of 0.11 V. The sign-off run of this revision gives -56.3 dBc at ss_cold and -60.0 dBc at ss_hot on the schematic. The wider follower adds about 0.15 pF to the output and 0.3 pF to o2, which the phase margin absorbs.
+The followers are 1000 um wide, deep in weak inversion (gm/ID 25), which brings their Vgs down to 0.57 V at ss_cold. The drivers are 400 um by 1 um at 210 uA, with a Vdsat of 0.11 V. The schematic sign-off run of revision b3e17f0 gave -56.3 dBc at ss_cold and -60.0 dBc at ss_hot, and `make signoff` on revision cb7b52b, on the extracted core, gives -57.1 dBc at ss_cold, the worst corner. The wider follower adds about 0.15 pF to the output and 0.3 pF to o2, which the phase margin absorbs.

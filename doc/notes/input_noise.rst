@@ -11,4 +11,4 @@ The six feedback resistors alone give 8.55 nV/rtHz at ss_hot and are fixed by th
 
 Fix
 ---
-The pair is 160 um wide in 20 fingers at the same current (gm/ID 22.3 at ss_cold against 19.5), three attempts in the record Input noise at ss_hot in runs/. The wider pair raised the loop's crossover and cost 7.7 degrees of differential phase margin at ff_cold, so each Miller capacitor unit was lengthened from 20.3 to 22.7 um (2.47 to 2.77 pF a side), which brought the margin back to 74.2 degrees on the schematic. No current and no power changed. On the extracted core the row lies between 9.67 and 14.21 nV/rtHz, the largest at ss_hot.
+The pair is 160 um wide in 20 fingers at the same current (gm/ID 22.3 at ss_cold against 19.5), three attempts in the record Input noise at ss_hot in runs/. The wider pair raised the loop's crossover and cost 7.7 degrees of differential phase margin at ff_cold, so each Miller capacitor unit was lengthened from 20.3 to 22.7 um (2.47 to 2.77 pF a side), which brought the margin back to 74.2 degrees on the schematic. No current and no power changed. On the extracted core the row lies between 9.67 and 14.21 nV/rtHz in `make signoff` on revision cb7b52b, the largest at ss_hot.

@@ -11,4 +11,4 @@ With Rz well above 1/gm2 the left-half-plane zero falls to about 110 MHz, close 
 Fix
 ---
 
-Rz is 770 Ohm (about 2.3/gm2), with the zero near 150 MHz. The differential margin is 74.5 to 90.7 degrees and the 0.8 V step settles in 26 to 46 ns in the sign-off run of this revision, and the run Settling against the Miller capacitor shows the settling time moving smoothly with Cc.
+Rz is 770 Ohm (about 2.3/gm2), with the zero near 150 MHz. The differential margin was 74.5 to 90.7 degrees and the 0.8 V step settled in 26 to 46 ns in the schematic sign-off run of revision b3e17f0 (68.0 to 84.7 degrees and 22.6 to 44.2 ns in `make signoff` on revision cb7b52b, on the extracted core), and the run Settling against the Miller capacitor shows the settling time moving smoothly with Cc.

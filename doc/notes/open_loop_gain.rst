@@ -11,4 +11,4 @@ The operating point showed the driver with gm/gds near 11, so the second stage g
 Fix
 ---
 
-The driver length is 1 um (gm/gds near 45) and the pair length 1 um (gm/gds near 100). The larger driver gate sits on o1, so the second pole falls to about 200 MHz, which still leaves 74.5 degrees of phase margin at ff_hot. The ac bench of the sign-off run of this revision gives 65.2 to 68.1 dB over the corners on the schematic.
+The driver length is 1 um (gm/gds near 45) and the pair length 1 um (gm/gds near 100). The larger driver gate sits on o1, so the second pole falls to about 200 MHz, which still left 74.5 degrees of phase margin at ff_hot on the schematic. The ac bench gave 65.2 to 68.1 dB over the corners in the schematic sign-off run of revision b3e17f0, and gives 65.9 to 68.4 dB in `make signoff` on revision cb7b52b (the DC gain row reads the schematic).

@@ -11,4 +11,4 @@ With both outputs at 0 V the OTA inputs sit near 0.6 V, the tail is in triode, a
 Fix
 ---
 
-The fixed share is 20 uA per side and the CMFB share 80 uA. The same cases now settle in 64 and 136 ns at ss_cold, and the whole startup row lies between 311 and 371 ns over the corners in the sign-off run of this revision, on the schematic. The startup bench also fails any case whose outputs end more than 20 mV from vocm, so a latched state can no longer pass as settled.
+The fixed share is 20 uA per side and the CMFB share 80 uA. The same cases now settle in 64 and 136 ns at ss_cold, and the whole startup row lay between 311 and 371 ns over the corners in the schematic sign-off run of revision 75e3e59. `make signoff` on revision cb7b52b, on the extracted core, gives 384 to 547 ns. The startup bench also fails any case whose outputs end more than 20 mV from vocm, so a latched state can no longer pass as settled.

@@ -22,36 +22,46 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run of this revision (`signoff run signoff/hatba.toml`) on the schematic, with estimated wire loads and p-well capacitance. The core is not drawn yet, so no figure is extracted, although the specification asks for extracted figures on most rows.
+The figures below come from the sign-off run of revision cb7b52b (`make signoff`, which draws the core and runs `signoff run signoff/hatba.toml`). Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The DC gain row reads the schematic, as its limit asks. The layout rows come from `signoff run signoff/hatba_core.toml` on the same revision, which gave SIGNOFF PASS for hatba_core.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Differential loop phase margin | 50 deg or more | 74.5 deg | ff_hot | 74.5 to 90.7 | schematic |
-| Common-mode loop phase margin | 45 deg or more | 69.4 deg | ff_hot | 69.4 to 84.5 | schematic |
-| Closed-loop -3 dB bandwidth | 25 MHz or more | 29.7 MHz | ss_hot | 29.7 to 59.6 | schematic |
-| 0.1% settling of a 0.8 V step | 60 ns or less | 45.6 ns | ss_hot | 25.9 to 45.6 | schematic |
-| Open-loop DC gain | 60 dB or more | 65.2 dB | ff_hot | 65.2 to 68.1 | schematic |
-| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -56.3 dBc | ss_cold | -60.0 to -56.3 | schematic |
-| Supply power | 4.7 mW or less | 2.86 mW | tt | | schematic |
-| Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_hot | 1.995 to 1.997 | schematic |
-| Start-up time | 1000 ns or less | 371 ns | ss_hot | 311 to 371 | schematic |
-| Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 15.45 nV/rtHz, missed | ss_hot | 10.5 to 15.5 | schematic, .noise estimate |
-| Input offset sigma (stretch) | 3 mV or less | 1.87 mV | tt, 30 samples | | schematic |
+| Differential loop phase margin | 50 deg or more | 68.0 deg | ff_hot | 68.0 to 84.7 | extracted |
+| Common-mode loop phase margin | 45 deg or more | 71.1 deg | ff_hot | 71.1 to 85.2 | extracted |
+| Closed-loop -3 dB bandwidth | 25 MHz or more | 34.4 MHz | ss_hot | 34.4 to 78.7 | extracted |
+| 0.1% settling of a 0.8 V step | 60 ns or less | 44.2 ns | ss_hot | 22.6 to 44.2 | extracted |
+| Open-loop DC gain | 60 dB or more | 65.9 dB | ff_hot | 65.9 to 68.4 | schematic |
+| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -57.1 dBc | ss_cold | -61.9 to -57.1 | extracted |
+| Supply power | 4.7 mW or less | 2.86 mW | tt | | extracted |
+| Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
+| Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | 1.995 to 1.997 | extracted |
+| Start-up time | 1000 ns or less | 547 ns | ss_cold | 384 to 547 | extracted |
+| Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.67 to 14.2 | extracted, .noise estimate |
+| Input offset sigma (stretch) | 3 mV or less | 1.24 mV | tt, 30 samples | | extracted |
 | Model settling agreement | 15% or less | not measured | | | the model is not built |
+| Core area | | 22,795 um2 (154.8 by 147.3 um) | | | layout |
+| DRC, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
+| LVS against cells/hatba_core.spice | match | matched | | | layout |
+| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 68.0 deg | ff_hot | 68.0 to 84.7 | extracted |
 
-Three rows of the project's own hold the cases that were found on the plan:
+Four rows of the project's own hold the cases that were found on the plan:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Least vds - vdsat of every biased device | 50 mV or more | 91 mV (stage-1 tail) | ss_cold | schematic |
-| Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 85 mV (native sense device) | ss_cold | schematic |
-| Settled output distance from vocm after start-up | 20 mV or less | 9.0 mV | ff_cold | schematic |
+| Least vds - vdsat of every biased device | 50 mV or more | 120 mV | ss_cold | schematic leaves |
+| Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 85.5 mV | ss_cold | DC sweep of the schematic blocks |
+| Settled output distance from vocm after start-up | 20 mV or less | 5.2 mV | ff_cold | extracted |
+| Supply current with en low | 1.2 uA or less | 0.963 uA | ff_hot | extracted |
 
-The stretch noise row is missed at ss_hot only. The pair's channel noise in the kit's models is about 1.6 times the long-channel estimate, and the six feedback resistors alone give 8.6 nV/rtHz there (the noise bench prints them as feedback_nv). A stretch row gates nothing, so it is not in signoff/pending.
+The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The three planted faults (Cc typed as 0.2 pF, a follower's body on vss, the deep n-well left out of the layout script) were each caught in the same runs.
 
-The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner (`make agreement` after the sign-off run).
+`make crossings` runs the shorter benches at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md. The CMFB amplifier's headroom is missed at sf_cold with the outputs at 0.9 V, which signoff/pending lists with its figure, and doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts.
+
+The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner, against the check's 1 dB (`make agreement` after the same sign-off run).
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistance and capacitance) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low resistance and capacitance). signoff/pending lists every figure and part that is not met or not built yet, and CI prints it.
+
+![hatba_core layout](doc/img/layout.png)
 
 ## Setting up and running
 
@@ -70,8 +80,11 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every bench |
-| Python 3.11 with numpy and pytest | measurements, tables, sizing and tests (`make setup` installs the packages; scipy, gdstk and matplotlib join them with the model, the layout and the plots) |
-| the SKY130 PDK under $PDK_ROOT | device models |
+| Magic | draws the core with the kit's device generators, DRC and extraction (run by `signoff`) |
+| netgen | LVS (run by `signoff`) |
+| Python 3.11 with numpy, pytest and gdstk | measurements, tables, sizing, the layout script's assembly of the generated cells, and tests (`make setup` installs the packages) |
+| KLayout's Python module, from $PYTHON_EXE | the picture of the layout (`make layout-png`) |
+| the SKY130 PDK under $PDK_ROOT | device models, the Magic technology and the KLayout DRC deck |
 
 ## Make targets
 
@@ -82,11 +95,15 @@ The project needs these tools on the machine:
 | `make bench B=settle CORNER=ff TEMP=85` | runs one bench at one corner (CORNER may also be a corner name such as ss_cold) |
 | `make oppoint` | lists vds minus vdsat of every device at ss_cold and ff_hot into runs/ |
 | `make dda` | sweeps the CMFB amplifier's output current against common mode at ss_cold and ff_hot |
-| `make signoff` | signs off every row at every corner |
+| `make draw` | draws hatba_core with the kit's Magic device generators into build/layout/hatba_core.gds, and nothing else |
+| `make layout` | draws the core, then runs DRC, LVS and extraction through `signoff extract` |
+| `make layout-png` | draws the core and writes doc/img/layout.png |
+| `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
+| `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
 | `make agreement` | compares the loop bench's T at 1 kHz with A times beta from the ac bench at every corner of the last sign-off run, within 1 dB |
 | `make test` | unit tests, the sign-off and the agreement check |
 
-`make layout`, `make model`, `make sndr`, `make datasheet` and `make crossings` are not built yet and fail with a message.
+`make model`, `make sndr` and `make datasheet` are not built yet and fail with a message.
 
 ## Files
 
@@ -94,8 +111,8 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
-| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests |
-| doc/ | design review, design notes |
+| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture |
+| signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
+| tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
+| doc/ | design review, design notes, and generated pictures in img/ |
 | runs/ | recorded results of runs that CI does not make |

@@ -1,6 +1,6 @@
 # DDA sweep results
 
-These runs simulate the DDA (cells/hatba_cmfb.spice) and the bias block (cells/hatba_bias.spice) as schematics, with estimated wire loads, because neither block is drawn yet. The bench benches/dda_sweep.sp drives every pin from ideal sources and loads vcmfb and vbp with the stage-1 load shares of one side each, as in cells/hatba_input_pair.spice: a CMFB share of 8 x 10 um and a fixed share of 2 x 10 um, both pfet_01v8_lvt with L = 1 um and the drain held at 0.9 V.
+These runs simulate the DDA (cells/hatba_cmfb.spice) and the bias block (cells/hatba_bias.spice) as schematics, with estimated wire loads. They were made before the core was drawn, and the DC sweep needs no extraction, because a capacitance extraction does not move an operating point. The bench benches/dda_sweep.sp drives every pin from ideal sources and loads vcmfb and vbp with the stage-1 load shares of one side each, as in cells/hatba_input_pair.spice: a CMFB share of 8 x 10 um and a fixed share of 2 x 10 um, both pfet_01v8_lvt with L = 1 um and the drain held at 0.9 V.
 
 The figures below were made from the project root by `make dda`, which runs
 
