@@ -13,7 +13,7 @@ all: signoff
 
 # install the tools the project imports
 setup:
-	$(PYTHON) -m pip install --quiet numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest gdstk
 
 # device tables and the sizing sheet
 tables:
@@ -71,9 +71,19 @@ agreement:
 crossings: draw
 	$(PYTHON) -m hatba.crossings
 
-# parts not built yet fail here, so no run mistakes them for a result
-model sndr datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# the behavioural model against the transistors at every corner, recorded in runs/
+model: draw
+	$(PYTHON) -m hatba.model_record
+
+# 20 MHz multitone SNDR record of the model at one corner
+SEED ?= 1
+SNDR_CORNER ?= ss_hot
+sndr:
+	$(PYTHON) -m hatba.sndr runs/model/$(SNDR_CORNER).json --seed $(SEED) --out runs/sndr.md --png doc/img/sndr.png
+
+# datasheet tables and plots from the last sign-off run and the model record
+datasheet:
+	$(PYTHON) -m hatba.datasheet --signoff build/signoff/hatba --core build/signoff/hatba_core --model runs/model --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,305 @@
+# HATBA behavioural model
+
+import math
+from dataclasses import asdict, dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+BOLTZMANN = 1.380649e-23
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _s(freq):
+    return 2j * math.pi * np.asarray(freq, dtype=float)
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be a positive number, not {value!r}")
+
+
+# OTA, differential, from vx to drv
+
+@dataclass(frozen=True)
+class Ota:
+    a0: float              # DC gain, V/V
+    p1_hz: float           # dominant pole
+    p2_hz: float           # second pole
+    z_hz: float = math.inf  # compensation zero, negative in the right half-plane, inf for none
+    slew_v_per_s: float = math.inf  # differential output slew rate, tail current over Cc
+
+    def __post_init__(self):
+        for name in ("a0", "p1_hz", "p2_hz", "slew_v_per_s"):
+            value = getattr(self, name)
+            if not (value > 0):
+                raise ModelError(f"Ota.{name} must be positive, not {value!r}")
+        if math.isnan(self.z_hz) or self.z_hz == 0:
+            raise ModelError(f"Ota.z_hz must be a frequency or inf, not {self.z_hz!r}")
+        if math.isfinite(self.z_hz) and not math.isfinite(self.p2_hz):
+            raise ModelError("a finite zero needs a finite second pole")
+
+    def gain(self, freq):
+        # A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2))
+        s = _s(freq)
+        wz = 2 * math.pi * self.z_hz
+        numerator = 1 + s / wz if math.isfinite(wz) else 1 + 0 * s
+        return self.a0 * numerator / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz)))
+
+    @property
+    def gbw_hz(self):
+        return self.a0 * self.p1_hz
+
+
+# feedback network seen from the OTA's inputs
+
+@dataclass(frozen=True)
+class Feedback:
+    r_source: float   # mixer source, per side
+    r_in: float       # input resistor, per side
+    r_feedback: float  # feedback resistor, per side
+    pole_hz: float = math.inf  # vx node, input capacitance against the resistors
+
+    def __post_init__(self):
+        for name in ("r_in", "r_feedback", "pole_hz"):
+            if not (getattr(self, name) > 0):
+                raise ModelError(f"Feedback.{name} must be positive")
+        if not self.r_source >= 0:
+            raise ModelError("Feedback.r_source must not be negative")
+
+    @property
+    def beta0(self):
+        # share of the output fed back to vx
+        return (self.r_source + self.r_in) / (self.r_source + self.r_in + self.r_feedback)
+
+    @property
+    def alpha0(self):
+        # share of the source fed forward to vx
+        return self.r_feedback / (self.r_source + self.r_in + self.r_feedback)
+
+    @property
+    def ideal_gain(self):
+        return self.alpha0 / self.beta0
+
+    def shape(self, freq):
+        s = _s(freq)
+        return 1 / (1 + s / (2 * math.pi * self.pole_hz)) if math.isfinite(self.pole_hz) else 1 + 0 * s
+
+    def beta(self, freq):
+        return self.beta0 * self.shape(freq)
+
+
+# common-mode loop
+
+@dataclass(frozen=True)
+class CommonModeLoop:
+    t0: float
+    p1_hz: float
+    p2_hz: float
+
+    def __post_init__(self):
+        for name in ("t0", "p1_hz", "p2_hz"):
+            if not (getattr(self, name) > 0):
+                raise ModelError(f"CommonModeLoop.{name} must be positive")
+
+    def loop_gain(self, freq):
+        # Tcm(s) = T0 / ((1 + s/pc1)(1 + s/pc2))
+        s = _s(freq)
+        return self.t0 / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz)))
+
+
+# static odd nonlinearity of the output stages, written as the o1 that an output needs
+
+@dataclass(frozen=True)
+class OutputStage:
+    c1: float  # V at o1 per V at drv
+    c3: float  # V at o1 per V^3 at drv
+
+    def __post_init__(self):
+        if not (math.isfinite(self.c1) and self.c1 != 0 and math.isfinite(self.c3)):
+            raise ModelError(f"OutputStage needs a finite, non-zero c1 and a finite c3, not {self.c1!r}, {self.c3!r}")
+
+    def needed(self, y):
+        # o1 over c1: F(y) = y + (c3/c1) y^3
+        return y + (self.c3 / self.c1) * y ** 3
+
+    def hd3_open(self, amplitude):
+        # u = c1 y + c3 y^3 for y = Y cos(wt) puts c3 Y^3 / 4 at 3w against c1 Y
+        return abs(self.c3) * amplitude ** 2 / (4 * abs(self.c1))
+
+
+@dataclass(frozen=True)
+class Noise:
+    temperature_k: float
+    ota_freq_hz: tuple  # OTA's differential input noise density against frequency
+    ota_nv: tuple
+
+    def __post_init__(self):
+        if not self.temperature_k > 0:
+            raise ModelError("Noise.temperature_k must be positive")
+        if len(self.ota_freq_hz) != len(self.ota_nv) or len(self.ota_nv) == 0:
+            raise ModelError("Noise needs one OTA density for each frequency")
+        if not all(value >= 0 for value in self.ota_nv):
+            raise ModelError("Noise.ota_nv must not be negative")
+
+    def ota_density(self, freq):
+        # log-log interpolation of the OTA's own density
+        return np.exp(np.interp(np.log(freq), np.log(self.ota_freq_hz), np.log(self.ota_nv))) * 1e-9
+
+    def resistors_v2(self, feedback):
+        # Referred to the source: both sides' source and input resistors, and the feedback
+        # resistors divided by the gain from source to output.
+        four_kt = 4 * BOLTZMANN * self.temperature_k
+        gain = feedback.ideal_gain
+        return 2 * four_kt * (feedback.r_source + feedback.r_in + feedback.r_feedback / gain ** 2)
+
+    def ota_v2(self, feedback, freq):
+        # the OTA's noise reaches the output times 1/beta
+        return (self.ota_density(freq) / (feedback.beta0 * feedback.ideal_gain)) ** 2
+
+    def input_nv(self, feedback, freq):
+        return np.sqrt(self.resistors_v2(feedback) + self.ota_v2(feedback, freq)) * 1e9
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    ota: Ota
+    feedback: Feedback
+    stage: OutputStage = None  # static nonlinearity in the time domain, none if linear
+
+    def loop_gain(self, freq):
+        # T = A beta
+        return self.ota.gain(freq) * self.feedback.beta(freq)
+
+    def closed_loop(self, freq):
+        # H = alpha A / (1 + A beta), from the source to the output
+        a = self.ota.gain(freq)
+        shape = self.feedback.shape(freq)
+        return self.feedback.alpha0 * shape * a / (1 + self.feedback.beta0 * shape * a)
+
+    def hd3(self, amplitude, f0):
+        # The DC curve bends where the stage's gain falls, which the dominant pole hides
+        # above p1, so its harmonic is referred through A(3 f0)/A0 and then divided by the
+        # loop's |1 + T| at the third harmonic.
+        if self.stage is None:
+            raise ModelError("HD3 needs the output stage's nonlinearity")
+        third = 3 * f0
+        referred = abs(self.ota.gain(third)) / self.ota.a0
+        return self.stage.hd3_open(amplitude) * referred / abs(1 + self.loop_gain(third))
+
+    def transient(self, vin, t_end, t_eval):
+        # States: vx (behind the feedback pole), f (the second pole acting on the pair's drive)
+        # and x (the dominant pole, the output). The pair saturates as a tanh whose largest
+        # rate of x is the slew rate. The second pole and the zero act ahead of the dominant
+        # pole, because a slewing Miller stage ramps o2 itself and the second stage only
+        # shapes how the pair's current changes. The output stages' DC curve takes the place
+        # of x in the dominant pole's leak, so it sets the DC gain and leaves the
+        # gain-bandwidth product alone.
+        ota, fb = self.ota, self.feedback
+        w1 = 2 * math.pi * ota.p1_hz
+        w2 = 2 * math.pi * ota.p2_hz
+        wb = 2 * math.pi * fb.pole_hz
+        ratio = ota.p2_hz / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
+        v_limit = ota.slew_v_per_s / (ota.a0 * w1)
+
+        def saturate(drive):
+            return v_limit * math.tanh(drive / v_limit) if math.isfinite(v_limit) else drive
+
+        def leak(x):
+            return x if self.stage is None else self.stage.needed(x)
+
+        def derivative(t, state):
+            vx, f, x = state
+            divided = fb.alpha0 * vin(t) - fb.beta0 * x
+            drive = saturate(vx if math.isfinite(wb) else divided)
+            if math.isfinite(w2):
+                df = w2 * (drive - f)
+                shaped = ratio * drive + (1 - ratio) * f
+            else:
+                df, shaped = 0.0, drive
+            dvx = wb * (divided - vx) if math.isfinite(wb) else 0.0
+            dx = w1 * (ota.a0 * shaped - leak(x))
+            return [dvx, df, dx]
+
+        # start from the settled state at t = 0
+        def residual(x):
+            return leak(x) - ota.a0 * saturate(fb.alpha0 * vin(0.0) - fb.beta0 * x)
+
+        reach = 4 * (abs(fb.alpha0 * vin(0.0)) / fb.beta0 + 1)
+        x_start = brentq(residual, -reach, reach, xtol=1e-14)
+        vx_start = fb.alpha0 * vin(0.0) - fb.beta0 * x_start
+        start = [vx_start, saturate(vx_start), x_start]
+
+        # LSODA takes the stiff poles far above the crossover in its stride, so the step
+        # needs to follow only the gain-bandwidth product.
+        solution = solve_ivp(derivative, (0.0, t_end), start, method="LSODA", t_eval=t_eval,
+                             rtol=1e-8, atol=1e-10, max_step=0.25 / (w1 * ota.a0))
+        if not solution.success:
+            raise ModelError(f"the transient did not integrate: {solution.message}")
+        return solution.t, solution.y[2]
+
+
+def crossover(freq, loop):
+    # first unity crossing of |T| on a fine log grid, and the phase margin there
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(loop)
+    below = np.flatnonzero(magnitude < 1)
+    if magnitude[0] <= 1 or below.size == 0:
+        raise ModelError("the loop gain does not cross unity inside the grid")
+    k = below[0]
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    f_cross = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    phase = np.unwrap(np.angle(loop))
+    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return f_cross, 180 + math.degrees(phase_at)
+
+
+def grid(f_low=1e3, f_high=1e11, per_decade=400):
+    decades = math.log10(f_high / f_low)
+    return np.logspace(math.log10(f_low), math.log10(f_high), int(decades * per_decade) + 1)
+
+
+def bandwidth(freq, response):
+    # -3 dB point against the low-frequency gain
+    magnitude = np.abs(response)
+    below = np.flatnonzero(magnitude < magnitude[0] / math.sqrt(2))
+    if below.size == 0:
+        raise ModelError("the response does not fall by 3 dB inside the grid")
+    k = below[0]
+    target = math.log(magnitude[0] / math.sqrt(2))
+    fraction = (math.log(magnitude[k - 1]) - target) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    return math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+
+
+# one corner's parameters, as the model bench writes them
+
+@dataclass(frozen=True)
+class Corner:
+    amplifier: Amplifier
+    common_mode: CommonModeLoop
+    noise: Noise
+
+    def to_dict(self):
+        return {
+            "ota": asdict(self.amplifier.ota),
+            "feedback": asdict(self.amplifier.feedback),
+            "stage": asdict(self.amplifier.stage) if self.amplifier.stage else None,
+            "common_mode": asdict(self.common_mode),
+            "noise": {key: list(value) if isinstance(value, tuple) else value
+                      for key, value in asdict(self.noise).items()},
+        }
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            stage = OutputStage(**data["stage"]) if data.get("stage") else None
+            amplifier = Amplifier(Ota(**data["ota"]), Feedback(**data["feedback"]), stage)
+            noise = data["noise"]
+            return cls(amplifier, CommonModeLoop(**data["common_mode"]),
+                       Noise(noise["temperature_k"], tuple(noise["ota_freq_hz"]), tuple(noise["ota_nv"])))
+        except (AttributeError, KeyError, TypeError) as error:
+            raise ModelError(f"the model's parameters are incomplete: {error}") from error

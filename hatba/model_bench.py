@@ -1,0 +1,498 @@
+# HATBA model bench
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from hatba import measure
+from hatba.model import (Amplifier, CommonModeLoop, Corner, Feedback, ModelError, Noise, Ota,
+                         OutputStage, bandwidth, crossover, grid)
+
+ROOT = Path(__file__).resolve().parent.parent
+SURROUNDINGS = ROOT / "benches" / "surroundings.spice"
+CORE_SCHEMATIC = ROOT / "cells" / "hatba_core.spice"
+STRAPS = ROOT / "cells" / "hatba.spice"
+
+# the transistor step of the settle bench, mixer volts per side
+STEP_LOW, STEP_HIGH = 0.79, 1.01
+STEP_TIMES = (20e-9, 220e-9)
+STEP_END = 420e-9
+STEP_WINDOW = STEP_TIMES[1] - STEP_TIMES[0]
+HD3_AMPLITUDE = 0.4
+HD3_FREQUENCY = 5e6
+NOISE_FREQUENCY = 1e6
+# fit the loop up to this multiple of the crossover
+FIT_SPAN = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+# decks
+
+def source_resistance():
+    # take the mixer's source resistance from the test surroundings
+    match = re.search(r"^rmixp\s+mixp\s+inp\s+(\S+)", SURROUNDINGS.read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{SURROUNDINGS}: no rmixp line")
+    return float(match.group(1))
+
+
+def leaf_core():
+    # rename the schematic core, so its leaves sit beside the extracted hatba_core
+    text = CORE_SCHEMATIC.read_text()
+    renamed = re.sub(r"^\.subckt\s+hatba_core\b", ".subckt hatba_core_leaves", text, flags=re.MULTILINE)
+    renamed = re.sub(r"^\.ends\s+hatba_core\b", ".ends hatba_core_leaves", renamed, flags=re.MULTILINE)
+    if renamed == text:
+        raise BenchError(f"{CORE_SCHEMATIC}: no hatba_core subcircuit")
+    return renamed
+
+
+def common_lines(header, netlist, title):
+    return [f"* {title}", f".include {header}", f".include {netlist}", f".include {SURROUNDINGS}",
+            "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}"]
+
+
+def loop_deck(header, netlist):
+    # Tian probes at the straps of the extracted core, with the OTA's own nodes saved
+    lines = common_lines(header, netlist, "HATBA model bench, loop of the extracted core")
+    lines += [
+        "vmixp mixp 0 dc 0.9 ac 0", "vmixn mixn 0 dc 0.9 ac 0",
+        "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
+        "xdut inp inn outp outn drvp drvn vocm ibias en vdd 0 hatba_core",
+        "vinjp drvp outp dc 0 ac 0", "vinjn drvn outn dc 0 ac 0",
+        "iinjp 0 drvp dc 0 ac 0", "iinjn 0 drvn dc 0 ac 0",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(drvp) v(drvn) v(outp) v(outn) v(inp) v(inn) v(xdut.vxp) v(xdut.vxn) "
+        "v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) i(vinjp) i(vinjn)",
+        "op",
+    ]
+    runs = [("vinjp", 1, 0, "vinjn", 1, 180), ("iinjp", 1, 0, "iinjn", 1, 180),
+            ("vinjp", 1, 0, "vinjn", 1, 0), ("iinjp", 1, 0, "iinjn", 1, 0)]
+    for number, (p, p_mag, p_phase, n, n_mag, n_phase) in enumerate(runs):
+        for source in ("vinjp", "vinjn", "iinjp", "iinjn"):
+            lines.append(f"alter @{source}[acmag] = 0")
+        lines += [f"alter @{p}[acmag] = {p_mag}", f"alter @{p}[acphase] = {p_phase}",
+                  f"alter @{n}[acmag] = {n_mag}", f"alter @{n}[acphase] = {n_phase}",
+                  "ac dec 40 1e3 1e10"]
+
+    # closed loop from the mixer, probes at rest
+    for source in ("vinjp", "vinjn", "iinjp", "iinjn"):
+        lines.append(f"alter @{source}[acmag] = 0")
+    lines += ["alter @vmixp[acmag] = 0.5", "alter @vmixn[acmag] = 0.5", "alter @vmixn[acphase] = 180",
+              "ac dec 40 1e3 1e10",
+              "let closed = ac5.v(outp) - ac5.v(outn)",
+              "wrdata closed.dat closed"]
+    for name, plots in (("loop_v.dat", ("ac1", "ac3")), ("loop_i.dat", ("ac2", "ac4"))):
+        vectors = []
+        for tag, plot in zip(("dm", "cm"), plots):
+            for vector, probe in (("vp", "v(drvp)"), ("vn", "v(drvn)"), ("ip", "i(vinjp)"), ("in", "i(vinjn)")):
+                lines.append(f"let {tag}_{vector} = {plot}.{probe}")
+                vectors.append(f"{tag}_{vector}")
+        lines.append(f"wrdata {name} {' '.join(vectors)}")
+    nodes = ["v(drvp)", "v(drvn)", "v(outp)", "v(outn)", "v(inp)", "v(inn)",
+             "v(xdut.vxp)", "v(xdut.vxn)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)"]
+    names = []
+    for node in nodes:
+        name = "n_" + re.sub(r"\W", "", node.replace("xdut.", ""))
+        lines.append(f"let {name} = ac1.{node}")
+        names.append(name)
+    lines += [f"wrdata nodes.dat {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(header, netlist):
+    # the settle bench's 0.8 V output step on the extracted core, with o2 saved for the slew rate
+    t1, t2 = STEP_TIMES
+    lines = common_lines(header, netlist, "HATBA model bench, transistor step")
+    lines += [
+        f".include {STRAPS}",
+        f"vmixp mixp 0 pwl(0 {STEP_LOW} {t1} {STEP_LOW} {t1 + 1e-9} {STEP_HIGH} "
+        f"{t2} {STEP_HIGH} {t2 + 1e-9} {STEP_LOW})",
+        f"vmixn mixn 0 pwl(0 {STEP_HIGH} {t1} {STEP_HIGH} {t1 + 1e-9} {STEP_LOW} "
+        f"{t2} {STEP_LOW} {t2 + 1e-9} {STEP_HIGH})",
+        "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
+        "xdut inp inn outp outn vocm ibias en vdd 0 hatba",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n)",
+        f"tran 0.05n {STEP_END} 0 0.05n",
+        "wrdata step.dat v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n)",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_lines(header, netlist, title):
+    # the core built from its schematic leaves, strapped, at tight tolerances
+    lines = common_lines(header, netlist, title)
+    lines += [
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
+        "xdut inp inn outp outn outp outn vocm ibias en vdd 0 hatba_core_leaves",
+    ]
+    return lines
+
+
+def static_deck(header, netlist, leaves):
+    # sweep the differential input around 0.9 V, reading o1 against the output
+    lines = leaf_lines(header, netlist, "HATBA model bench, output stages of the schematic leaves")
+    lines += [
+        "vmid mid 0 0.9",
+        "vmixp mixp mid dc 0",
+        "emixn mixn mid mixp mid -1",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)",
+        "dc vmixp -0.15 0.15 0.0025",
+        "wrdata static.dat v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)",
+        ".endc", ".end",
+    ]
+    return leaves + "\n" + "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, leaves):
+    # vmixp alone carries the differential input, as in the noise bench
+    lines = leaf_lines(header, netlist, "HATBA model bench, noise of the schematic leaves")
+    lines += [
+        "vmixp mixp 0 dc 0.9 ac 1", "vmixn mixn 0 dc 0.9",
+        ".control",
+        "noise v(outp,outn) vmixp dec 10 1e3 1e8 1",
+        "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata noise.dat all",
+        ".endc", ".end",
+    ]
+    return leaves + "\n" + "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log(f"running {name}")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"\berror\b", output, re.IGNORECASE):
+        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+
+
+# fits
+
+def _fit(residual, start, bounds):
+    result = least_squares(lambda x: residual(np.exp(x)), np.log(start), bounds=np.log(bounds))
+    if not result.success:
+        raise BenchError(f"fit did not converge: {result.message}")
+    return np.exp(result.x)
+
+
+def log_residual(model, measured):
+    difference = np.log(model) - np.log(measured)
+    return np.concatenate([difference.real, np.angle(np.exp(1j * difference.imag))])
+
+
+def fit_ota(freq, gain, f_max):
+    # A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) up to a few times the crossover
+    # The zero is fitted as 1/z, so that it may cross into the right half-plane.
+    inside = freq <= f_max
+    freq, gain = freq[inside], gain[inside]
+    a0 = abs(gain[0])
+    p1 = float(np.interp(a0 / math.sqrt(2), np.abs(gain)[::-1], freq[::-1]))
+
+    def residual(x):
+        a0, p1, p2 = np.exp(x[:3])
+        inverse_zero = x[3] / f_max
+        zero = 1 / inverse_zero if inverse_zero != 0 else math.inf
+        return log_residual(Ota(a0, p1, p2, zero).gain(freq), gain)
+
+    start = [math.log(a0), math.log(p1), math.log(3 * f_max), 0.0]
+    bounds = ([math.log(a0 / 3), math.log(p1 / 10), math.log(f_max / 20), -20.0],
+              [math.log(a0 * 3), math.log(p1 * 10), math.log(1e12), 20.0])
+    result = least_squares(residual, start, bounds=bounds)
+    if not result.success:
+        raise BenchError(f"fit of A(s) did not converge: {result.message}")
+    a0, p1, p2 = np.exp(result.x[:3])
+    zero = f_max / result.x[3] if result.x[3] != 0 else math.inf
+    return float(a0), float(p1), float(p2), float(zero)
+
+
+def fit_loop(freq, measured, start, f_cross, span):
+    # Refine A(s) and the divider's pole against the in-loop A, the loop gain and the closed
+    # loop together, with the poles held near the crossover, where a lone fit of A trades a
+    # pole for a zero.
+    inside = freq <= span * f_cross
+    freq = freq[inside]
+    gain, loop, closed = (values[inside] for values in measured)
+    ota, divider = start.ota, start.feedback
+
+    def build(x):
+        a0, p1, p2, pole = np.exp(x[:4])
+        zero = f_cross / x[4] if x[4] != 0 else math.inf
+        return Amplifier(Ota(a0, p1, p2, zero, ota.slew_v_per_s),
+                         Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole), start.stage)
+
+    def residual(x):
+        amplifier = build(x)
+        return np.concatenate([log_residual(amplifier.ota.gain(freq), gain),
+                               log_residual(amplifier.loop_gain(freq), loop),
+                               log_residual(amplifier.closed_loop(freq), closed)])
+
+    low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0]
+    high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0]
+    inverse_zero = f_cross / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
+    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero]
+    guess = [min(max(value, lower + 1e-9), upper - 1e-9) for value, lower, upper in zip(guess, low, high)]
+    result = least_squares(residual, guess, bounds=(low, high))
+    if not result.success:
+        raise BenchError(f"fit of the loop did not converge: {result.message}")
+    return build(result.x)
+
+
+def fit_common_mode(freq, loop, f_max):
+    # Tcm(s) = T0 / ((1 + s/pc1)(1 + s/pc2))
+    inside = freq <= f_max
+    freq, loop = freq[inside], loop[inside]
+    t0 = abs(loop[0])
+    p1 = float(np.interp(t0 / math.sqrt(2), np.abs(loop)[::-1], freq[::-1]))
+
+    def residual(x):
+        return log_residual(CommonModeLoop(*x).loop_gain(freq), loop)
+
+    start = [t0, p1, 2 * f_max]
+    bounds = ([t0 / 3, p1 / 10, f_max / 20], [t0 * 3, p1 * 10, 1e12])
+    return _fit(residual, start, bounds)
+
+
+def fit_stage(output, o1, reach=HD3_AMPLITUDE):
+    # o1 = c0 + c1 y + c2 y^2 + c3 y^3 over the full-scale swing, so that c3 stands for the
+    # whole curve at that swing
+    inside = np.abs(output) <= reach * 1.001
+    if np.count_nonzero(inside) < 10 or np.max(np.abs(output)) < reach:
+        raise BenchError("the static sweep does not cover the output swing")
+    y = output[inside]
+    terms = np.vstack([np.ones_like(y), y, y ** 2, y ** 3]).T
+    coefficients, *_ = np.linalg.lstsq(terms, o1[inside], rcond=None)
+    return float(coefficients[1]), float(coefficients[3])
+
+
+# measurements on the runs
+
+def differential(vectors, positive, negative):
+    return vectors[positive] - vectors[negative]
+
+
+def slew_rate(t, o2, t_step, span=100e-9):
+    # average dv/dt between 20% and 80% of the o2 swing, as a datasheet gives the slew rate
+    inside = (t >= t_step) & (t <= t_step + span)
+    t, o2 = t[inside], o2[inside]
+    start, final = o2[0], np.mean(o2[-20:])
+    progress = (o2 - start) / (final - start)
+    times = []
+    for level in (0.2, 0.8):
+        k = int(np.flatnonzero(progress >= level)[0])
+        fraction = (level - progress[k - 1]) / (progress[k] - progress[k - 1])
+        times.append(t[k - 1] + fraction * (t[k] - t[k - 1]))
+    return 0.6 * abs(final - start) / (times[1] - times[0])
+
+
+def settle_or_bound(t, v, label):
+    try:
+        return measure.worst_settling(t, v, STEP_TIMES)[1], True
+    except measure.MeasureError as error:
+        log(f"{label} step does not settle in its window ({error}), the window is a lower bound")
+        return STEP_WINDOW, False
+
+
+def step_input(t):
+    # differential mixer voltage of the step, with its 1 ns edges
+    swing = STEP_HIGH - STEP_LOW
+    low = STEP_LOW - STEP_HIGH
+    rise = np.clip((t - STEP_TIMES[0]) / 1e-9, 0, 1)
+    fall = np.clip((t - STEP_TIMES[1]) / 1e-9, 0, 1)
+    return low + 2 * swing * (rise - fall)
+
+
+def sine_hd3(amplifier, peak=HD3_AMPLITUDE):
+    # the hd3 bench's sine through the whole model, the pair's tanh and the stages' curve
+    amplitude = peak / amplifier.feedback.ideal_gain
+    times = np.arange(0, 3.2e-6, 0.25e-9)
+    times, output = amplifier.transient(
+        lambda time: amplitude * math.sin(2 * math.pi * HD3_FREQUENCY * time), times[-1], times)
+    return measure.hd3_dbc(times, output, HD3_FREQUENCY, periods=10, start=1e-6)
+
+
+def pair_share(vectors, row):
+    # The input-pair block's devices sit under xdut.xin in the leaf core.
+    totals = measure._device_totals(vectors)
+    own = [name for name in totals if ".xdut.xin." in name]
+    if not own:
+        raise BenchError("no noise contribution from the input pair block")
+    return math.sqrt(sum(float(np.real(vectors[name][row])) ** 2 for name in own))
+
+
+def run(folder, header, netlist, temperature):
+    # run the four decks
+    leaves = leaf_core()
+    simulate(folder, "loop", loop_deck(header, netlist))
+    simulate(folder, "step", step_deck(header, netlist))
+    simulate(folder, "static", static_deck(header, netlist, leaves))
+    simulate(folder, "noise", noise_deck(header, netlist, leaves))
+    return analyse(folder, temperature)
+
+
+def analyse(folder, temperature):
+    # read the transistor loops
+    names = [f"{tag}_{vector}" for tag in ("dm", "cm") for vector in ("vp", "vn", "ip", "in")]
+    runs = [measure.read_wrdata(folder / name, names) for name in ("loop_v.dat", "loop_i.dat")]
+    freq = measure.read_wrdata(folder / "loop_v.dat", ["frequency"])["frequency"].real
+    loops = {}
+    for tag in ("dm", "cm"):
+        sides = [(run[f"{tag}_{a}"], run[f"{tag}_{b}"]) for run in runs for a, b in (("vp", "vn"), ("ip", "in"))]
+        loops[tag] = measure.loop_gain_fd(tag, sides[0], sides[1], sides[2], sides[3])
+    transistor = {tag: measure.crossover_and_margin(freq, loops[tag]) for tag in loops}
+
+    # read the OTA and the divider in the differential voltage run
+    nodes = measure.read_wrdata(folder / "nodes.dat")
+    drv = differential(nodes, "n_vdrvp", "n_vdrvn")
+    out = differential(nodes, "n_voutp", "n_voutn")
+    vx = differential(nodes, "n_vvxp", "n_vvxn")
+    pins = differential(nodes, "n_vinp", "n_vinn")
+    o2 = differential(nodes, "n_vo2p", "n_vo2n")
+    gain = drv / vx
+    beta = -vx / out
+    f_max = min(FIT_SPAN * transistor["dm"].frequency, 1e9)
+
+    # resistors at 1 kHz, from the mixer's 100 Ohm and the node voltages
+    r_source = source_resistance()
+    low_in, low_vx, low_out = pins[0].real, vx[0].real, -out[0].real
+    r_in = r_source * (low_in - low_vx) / -low_in
+    r_feedback = r_in * (low_vx - low_out) / (low_in - low_vx)
+    log(f"resistors: source {r_source:.0f}, in {r_in:.1f}, feedback {r_feedback:.1f} Ohm")
+
+    # fit the common-mode loop, and the OTA's A(s) alone as a start
+    a0, p1, p2, z = fit_ota(freq, gain, f_max)
+    t0, pc1, pc2 = fit_common_mode(freq, loops["cm"], min(3 * transistor["cm"].frequency, 1e9))
+    follower = abs(drv[0] / o2[0])
+
+    # read the transistor step and its slew rate
+    step = measure.read_wrdata(folder / "step.dat")
+    t = step["time"].real
+    out_step = step["v(outp)"] - step["v(outn)"]
+    o2_step = step["v(xdut.xcore.o2p)"] - step["v(xdut.xcore.o2n)"]
+    slew = follower * min(slew_rate(t, o2_step, when) for when in STEP_TIMES)
+    t_transistor, transistor_settled = settle_or_bound(t, out_step, "transistor")
+
+    # read the output stages' static curve
+    static = measure.read_wrdata(folder / "static.dat")
+    c1, c3 = fit_stage(static["v(outp)"] - static["v(outn)"], static["v(xdut.o1p)"] - static["v(xdut.o1n)"])
+
+    # refine the loop against the closed loop from the mixer
+    closed = measure.read_wrdata(folder / "closed.dat", ["closed"])["closed"]
+    divider = Feedback(r_source, r_in, r_feedback)
+    start = Amplifier(Ota(a0, p1, p2, z, slew), divider, OutputStage(c1, c3))
+    amplifier = fit_loop(freq, (gain, loops["dm"], closed), start, transistor["dm"].frequency, FIT_SPAN)
+    ota, divider = amplifier.ota, amplifier.feedback
+    a0, p1, p2, z, pole = ota.a0, ota.p1_hz, ota.p2_hz, ota.z_hz, divider.pole_hz
+    beta0 = abs(beta[0])
+
+    # refer the pair's share to the OTA's input through the model's noise gain
+    noise_vectors = measure.read_wrdata(folder / "noise.dat")
+    noise_freq = noise_vectors["frequency"].real
+    shares = np.array([pair_share(noise_vectors, row) for row in range(noise_freq.size)])
+    noise_gain = np.abs(ota.gain(noise_freq) / (1 + amplifier.loop_gain(noise_freq)))
+    ota_nv = shares / noise_gain * 1e9
+    noise = Noise(temperature + 273.15, tuple(noise_freq), tuple(ota_nv))
+    leaf_noise = float(np.interp(math.log(NOISE_FREQUENCY), np.log(noise_freq),
+                                 noise_vectors["inoise_spectrum"].real)) * 1e9
+    common_mode = CommonModeLoop(t0, pc1, pc2)
+    corner = Corner(amplifier, common_mode, noise)
+
+    # predict with the model
+    frequencies = grid()
+    dm_cross, dm_pm = crossover(frequencies, amplifier.loop_gain(frequencies))
+    cm_cross, cm_pm = crossover(frequencies, common_mode.loop_gain(frequencies))
+    t_model_axis, y_model = amplifier.transient(lambda time: float(step_input(np.array(time))),
+                                                STEP_END, t)
+    t_model, model_settled = settle_or_bound(t_model_axis, y_model, "model")
+    # Against a lower bound the difference is only as good as the bound, and with neither step
+    # settled there is nothing to compare.
+    figures = {}
+    if transistor_settled or model_settled:
+        figures["settle_error_pct"] = 100 * abs(t_model - t_transistor) / t_transistor
+    else:
+        log("neither step settles in its window, so settle_error_pct is not given")
+    figures.update({
+        "t_model_ns": t_model * 1e9,
+        "t_transistor_ns": t_transistor * 1e9,
+        "transistor_settled": int(transistor_settled),
+        "model_settled": int(model_settled),
+        "dm_crossover_mhz": dm_cross / 1e6,
+        "dm_pm_deg": dm_pm,
+        "cm_crossover_mhz": cm_cross / 1e6,
+        "cm_pm_deg": cm_pm,
+        "bw_mhz": bandwidth(frequencies, amplifier.closed_loop(frequencies)) / 1e6,
+        "hd3_dbc": sine_hd3(amplifier),
+        "hd3_stage_dbc": 20 * math.log10(amplifier.hd3(HD3_AMPLITUDE, HD3_FREQUENCY)),
+        "noise_nv": float(noise.input_nv(divider, NOISE_FREQUENCY)),
+        "slew_v_per_us": slew / 1e6,
+        "a0_db": 20 * math.log10(a0),
+        "p1_khz": p1 / 1e3,
+        "p2_mhz": p2 / 1e6,
+        "z_mhz": z / 1e6,
+        "beta0": beta0,
+        "beta_pole_mhz": pole / 1e6,
+    })
+    measured = {
+        "dm_crossover_mhz": transistor["dm"].frequency / 1e6,
+        "dm_pm_deg": transistor["dm"].phase_margin_deg,
+        "cm_crossover_mhz": transistor["cm"].frequency / 1e6,
+        "cm_pm_deg": transistor["cm"].phase_margin_deg,
+        "leaf_noise_nv": leaf_noise,
+    }
+    if not math.isclose(beta0, divider.beta0, rel_tol=0.05):
+        raise BenchError(f"the divider's fitted beta0 {beta0:.4f} and its resistors' "
+                         f"{divider.beta0:.4f} disagree")
+    return corner, figures, measured
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hatba.model_bench")
+    parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    except (KeyError, ValueError) as missing:
+        print(f"model: {missing} is not set, run it as a signoff command bench", file=sys.stderr)
+        return 1
+
+    try:
+        corner, figures, measured = run(folder, header, netlist, temperature)
+    except (OSError, BenchError, ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # keep the parameters for the records
+    record = {"corner": corner_name, "parameters": corner.to_dict(),
+              "figures": figures, "transistor": measured}
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    for name, value in list(figures.items()) + [(f"transistor_{key}", value) for key, value in measured.items()]:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+# Model bench tests
+
+import math
+
+import numpy as np
+import pytest
+
+from hatba import measure
+from hatba import model_bench as bench
+from hatba.model import Ota
+
+
+def test_fit_recovers_a_known_gain():
+    print("model bench: a two-pole A(s) with a right-half-plane zero is found again")
+    known = Ota(2000, 45e3, 300e6, -250e6)
+    freq = np.logspace(3, math.log10(70e6), 200)
+    a0, p1, p2, zero = bench.fit_ota(freq, known.gain(freq), 70e6)
+    assert a0 == pytest.approx(2000, rel=1e-3)
+    assert p1 == pytest.approx(45e3, rel=1e-3)
+    assert p2 == pytest.approx(300e6, rel=0.05)
+    assert zero == pytest.approx(-250e6, rel=0.05)
+
+
+def test_slew_rate_of_a_ramp():
+    print("model bench: a 50 V/us ramp between two levels reads 50 V/us")
+    t = np.linspace(0, 100e-9, 20001)
+    o2 = np.clip(-0.4 + 50e6 * (t - 10e-9), -0.4, 0.4)
+    o2[t < 10e-9] = -0.4
+    assert bench.slew_rate(t, o2, 10e-9) == pytest.approx(50e6, rel=1e-3)
+
+
+def test_step_that_never_settles_gives_the_window():
+    print("model bench: a ringing step gives the window as a lower bound")
+    t = np.linspace(0, bench.STEP_END, 8401)
+    ringing = 0.4 * np.sin(2 * math.pi * 50e6 * t)
+    value, settled = bench.settle_or_bound(t, ringing, "test")
+    assert value == bench.STEP_WINDOW
+    assert not settled
+
+
+def test_stage_fit_of_a_known_cubic():
+    print("model bench: o1 = 0.02 y + 0.004 y^3 gives c1 and c3 back")
+    y = np.linspace(-0.55, 0.55, 121)
+    c1, c3 = bench.fit_stage(y, 0.001 + 0.02 * y + 0.004 * y ** 3)
+    assert c1 == pytest.approx(0.02, rel=1e-9)
+    assert c3 == pytest.approx(0.004, rel=1e-6)
+
+
+def test_stage_fit_needs_the_whole_swing():
+    print("model bench: a sweep short of the full-scale swing is refused")
+    y = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(bench.BenchError):
+        bench.fit_stage(y, 0.02 * y)
+
+
+def test_missing_output_fails(tmp_path):
+    print("model bench: a run folder without the simulation outputs fails")
+    with pytest.raises(measure.MeasureError):
+        bench.analyse(tmp_path, 27.0)
+
+
+def test_garbled_output_fails(tmp_path):
+    print("model bench: a garbled loop file fails")
+    (tmp_path / "loop_v.dat").write_text("frequency dm_vp dm_vp\n1e3 0.5 oops\n")
+    (tmp_path / "loop_i.dat").write_text("frequency dm_vp dm_vp\n1e3 0.5 0.1\n")
+    with pytest.raises(measure.MeasureError):
+        bench.analyse(tmp_path, 27.0)
+
+
+def test_leaf_core_is_renamed():
+    print("model bench: the schematic core is renamed beside the extracted one")
+    text = bench.leaf_core()
+    assert ".subckt hatba_core_leaves " in text
+    assert ".ends hatba_core_leaves" in text
+    assert ".subckt hatba_core " not in text
+
+
+def test_runs_only_under_signoff(monkeypatch):
+    print("model bench: without the signoff environment the command fails")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
