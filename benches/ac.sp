@@ -11,6 +11,8 @@ xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
 xdut inp inn outp outn vocm ibias en vdd 0 hatba
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn) v(xdut.xcore.vxp) v(xdut.xcore.vxn) v(mixp) v(mixn)
 ac dec 50 1e3 1e9
 
@@ -27,5 +29,10 @@ let open = db(v(outp,outn)/v(xdut.xcore.vxp,xdut.xcore.vxn))
 meas ac open_1k find open at=1e3
 let dc_gain_db = open_1k
 echo "dc_gain_db = $&dc_gain_db"
+
+* write both responses for the datasheet's plot
+let closed_loop = v(outp,outn)/v(mixp,mixn)
+let open_loop = v(outp,outn)/v(xdut.xcore.vxp,xdut.xcore.vxn)
+wrdata ac.dat closed_loop open_loop
 .endc
 .end
