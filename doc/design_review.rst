@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second set of cases was found later by reading the plan and the specification. A third review read the plan's layout, model, fault and CI sections against the as-built netlists once the first cut worked on the schematic; its cases are the second table. Each table keeps every case that held, with its fix and the test or run that covers it. A case whose part is not built yet names the part that brings its test, and that part is listed in signoff/pending.
+The plan was checked before any design work by reading and by calculation, and a second set of cases was found later by reading the plan and the specification. A third pass read the plan's layout, model, fault and CI sections against the as-built netlists once the first cut worked on the schematic; its cases are the second table. Each table keeps every case that held, with its fix and the test or run that covers it.
 
-Figures here that come from a sign-off run come from ``make signoff`` on revision 624e29b, on the extracted core (signoff/hatba.toml gives hatba_core its layout with parasitics c), unless they say otherwise.
+Figures here that come from a sign-off run come from ``make signoff`` on revision cb7b52b, on the extracted core (signoff/hatba.toml gives hatba_core its layout with parasitics c), unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Figures here that come from a sign-off run come from ``make signoff`` on revisio
      - Test or run
    * - HD3 was budgeted with the loop gain at 5 MHz, but the third harmonic is only reduced by 1+T at 15 MHz (about 2.2 at ss_hot), which left about -43 dBc against the -50 dBc row.
      - serious
-     - Open-loop HD3 is aimed at -60 dBc, and the loop bench prints \|T\| at 15 MHz. The model will divide each harmonic by \|1+T\| at its own frequency.
-     - hd3 bench at ss_cold and ss_hot, and t15_mag of the loop bench. The model's HD3 comes with the model, which is listed in signoff/pending.
+     - Open-loop HD3 is aimed at -60 dBc, and the loop bench prints \|T\| at 15 MHz. The model divides each harmonic by \|1+T\| at its own frequency.
+     - hd3 bench at ss_cold and ss_hot, and t15_mag of the loop bench. The model's HD3 beside the transistors' at every corner in runs/model.md (``make model``), and tests/test_model.py with a known cubic.
    * - In a drawn core the follower sources, Rf, the DDA gates and the output are one net, so the loop cannot be opened on an extracted netlist.
      - serious
      - hatba_core has drvp and drvn as pins of their own, and hatba joins them to outp and outn. The loop bench opens both straps with Tian probes.
@@ -36,7 +36,7 @@ Figures here that come from a sign-off run come from ``make signoff`` on revisio
    * - The planted fault "Rz shorted" costs about 9.5 degrees and is caught by no row.
      - serious
      - The planted fault is "Cc typed as 0.2 pF" instead (tests/faults/cc_0p2pf.patch, rebuilt with ``make draw``).
-     - Fault entry cc_0p2pf in signoff/hatba.toml, which must fail spec:dm_phase_margin; a run by hand at tt gave -40.9 degrees. The same slip seen by a figure of the model comes with the model and is listed in signoff/pending.
+     - Fault entry cc_0p2pf in signoff/hatba.toml, which must fail spec:dm_phase_margin; one ``signoff sim`` of the loop bench at tt on a patched copy gave -40.9 degrees. The same slip is caught by the model's predicted phase margin (fault entry cc_0p2pf_model, row model_phase_margin).
    * - The CM loop can rest with both outputs near 0 V at ss_cold when the fixed load share exceeds the pair current, and a bench that starts from 0.9 V never sees it.
      - serious
      - The fixed share is 20 uA per side. The pair still draws about 35 uA per side at ss_cold with both outputs at 0 V, less than the plan's estimate of 65 uA, so the plan's 40 uA share left the state stuck for 1.8 us (see the design note Slow escape from the 0 V state).
@@ -44,7 +44,7 @@ Figures here that come from a sign-off run come from ``make signoff`` on revisio
    * - At phase margins between 59 and 73 degrees the step rings across the 0.1% band, so the model's 15% agreement would be decided by chance.
      - serious
      - The differential margin on the extracted core is 68.0 degrees at ff_hot and 68.0 to 84.7 over the corners, under the plan's 76 degree aim, but the step overshoots by 0.023% of its size or less at every corner, under a quarter of the 0.1% band (settle.dat of the sign-off run read once with numpy), so the step enters the band once.
-     - settle bench at every corner, and the run Settling against the Miller capacitor, on the MIM units, where Cc stepped by 5% moves the settling time by 6 to 10% with no jump. The model bench comes with the model, listed in signoff/pending.
+     - settle bench at every corner, and the run Settling against the Miller capacitor, on the MIM units, where Cc stepped by 5% moves the settling time by 6 to 10% with no jump. The model's step at ff_hot overshoots by about 0.1% of its size, at the edge of the band, which doc/notes/model_settling_fit.rst records with the fit's sensitivity; the model_settling row holds it at every corner.
    * - An ideal ibias source with 10 MOhm across it drives the pin far above vdd while disabled and dumps that charge at enable.
      - serious
      - The benches feed ibias from a kit pfet mirror. en low grounds vbn and lifts vbp and vcmfb, and the ibias diode stays on.
@@ -96,12 +96,12 @@ Review of the layout, model and fault plan
      - The extraction renumbers devices, so noise names that point into the schematic hierarchy fail, and a model bench that probes device points fails the same way.
      - serious
      - The noise bench's feedback share is summed by a post script that finds the res_high_po instances in the run's netlist; the probed inner nets are labelled in the top cell. The model bench's part comes with the model.
-     - noise bench at every corner on the extracted core (feedback_nv 7.29 nV/rtHz at tt, 8.55 at ss_hot, so the poly resistors make noise there); tests/test_measure.py on the schematic and a flat core. The model bench is listed in signoff/pending.
+     - noise bench at every corner on the extracted core (feedback_nv 7.29 nV/rtHz at tt, 8.55 at ss_hot, so the poly resistors make noise there); tests/test_measure.py on the schematic and a flat core. The model bench (hatba/model_bench.py) lists hatba_core and reads only vxp, vxn, o1p, o1n, o2p, o2n, drvp, drvn, outp and outn, and runs at every corner in CI through the model_settling row; its output stages' curve and the pair's noise come from the schematic leaves and say so (runs/model.md).
    * - 16
      - A fault with fails = spec:dm_phase_margin runs only that row, and a refitting model would keep agreeing with a faulted core.
      - serious
-     - A second entry for the Cc slip, caught by a figure of the model.
-     - Comes with the model, listed in signoff/pending (fault_cc_model).
+     - A second entry for the Cc slip, caught by a figure of the model. The model bench prints the window as a lower bound when a step does not settle, and leaves settle_error_pct out when neither step settles.
+     - The [[fault]] entry cc_0p2pf_model in signoff/hatba.toml, caught by the row model_phase_margin (model.dm_pm_deg, 50 deg or more); under the slip the model predicts -49.6 deg at ff_hot against the transistors' -39.9 deg (``signoff sim`` of the model and loop benches on a patched copy, ff_hot). tests/test_model_bench.py holds a ringing step that gives the window.
    * - 17
      - The generator's w is per finger, so passing the netlist's W draws nf times too much.
      - minor
@@ -120,8 +120,8 @@ Review of the layout, model and fault plan
    * - 20
      - The plan's 100 V/us slew is not what the sizes give.
      - minor
-     - The model uses half the tail current over Cc on each side.
-     - Comes with the model bench, listed in signoff/pending.
+     - The model takes the slew rate from o2 in the extracted core's own 0.8 V step, between 20% and 80% of its swing, times the follower's gain. It reads 46 to 62 V/us differential over the corners, below the 81 V/us of the tail current over Cc, because o2 does not slew for the whole step.
+     - model bench at every corner (runs/model.md, slew column); tests/test_model_bench.py (a 50 V/us ramp).
    * - 21
      - CPU time per run grows ten to fourteen times on the extracted core.
      - minor
@@ -130,5 +130,5 @@ Review of the layout, model and fault plan
    * - 22
      - The sign-off noise bench gives one point at 1 MHz, so a noise-density curve cannot come from it.
      - minor
-     - The datasheet's noise curve comes from the model, tagged model.
-     - Comes with ``make datasheet``, listed in signoff/pending.
+     - The datasheet's noise curve comes from the model, tagged model, with the pair's share from a .noise sweep of the schematic leaves from 1 kHz to 100 MHz.
+     - ``make datasheet`` (doc/img/noise.png); the model's 1 MHz figure against the noise bench in runs/model.md.
