@@ -22,7 +22,7 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run of revision cb7b52b (`make signoff`, which draws the core and runs `signoff run signoff/hatba.toml`). Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The DC gain row reads the schematic, as its limit asks. The layout rows come from `signoff run signoff/hatba_core.toml` on the same revision, which gave SIGNOFF PASS for hatba_core.
+The figures below come from the sign-off run of revision cfdf0a3 (`make signoff`, which draws the core and runs `signoff run` on both configurations), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from the sign-off run of revision cb7b52b (`make signoff`
 | Common-mode loop phase margin | 45 deg or more | 71.1 deg | ff_hot | 71.1 to 85.2 | extracted |
 | Closed-loop -3 dB bandwidth | 25 MHz or more | 34.4 MHz | ss_hot | 34.4 to 78.7 | extracted |
 | 0.1% settling of a 0.8 V step | 60 ns or less | 44.2 ns | ss_hot | 22.6 to 44.2 | extracted |
-| Open-loop DC gain | 60 dB or more | 65.9 dB | ff_hot | 65.9 to 68.4 | schematic |
+| Open-loop DC gain | 60 dB or more | 65.9 dB | ff_hot | 65.9 to 68.4 | extracted |
 | HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -57.1 dBc | ss_cold | -61.9 to -57.1 | extracted |
 | Supply power | 4.7 mW or less | 2.86 mW | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
@@ -38,13 +38,13 @@ The figures below come from the sign-off run of revision cb7b52b (`make signoff`
 | Start-up time | 1000 ns or less | 547 ns | ss_cold | 384 to 547 | extracted |
 | Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.67 to 14.2 | extracted, .noise estimate |
 | Input offset sigma (stretch) | 3 mV or less | 1.24 mV | tt, 30 samples | | extracted |
-| Model settling agreement | 15% or less | not measured | | | the model is not built |
+| Model settling agreement | 15% or less | 8.86% | ss_cold | 1.94 to 8.86 | model against extracted |
 | Core area | | 22,795 um2 (154.8 by 147.3 um) | | | layout |
 | DRC, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
 | LVS against cells/hatba_core.spice | match | matched | | | layout |
 | Differential phase margin of hatba_core on its own configuration | 50 deg or more | 68.0 deg | ff_hot | 68.0 to 84.7 | extracted |
 
-Four rows of the project's own hold the cases that were found on the plan:
+Five rows of the project's own hold the cases that were found on the plan:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -52,8 +52,13 @@ Four rows of the project's own hold the cases that were found on the plan:
 | Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 85.5 mV | ss_cold | DC sweep of the schematic blocks |
 | Settled output distance from vocm after start-up | 20 mV or less | 5.2 mV | ff_cold | extracted |
 | Supply current with en low | 1.2 uA or less | 0.963 uA | ff_hot | extracted |
+| Differential phase margin predicted by the model | 50 deg or more | 66.6 deg | ff_hot | model |
 
-The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The three planted faults (Cc typed as 0.2 pF, a follower's body on vss, the deep n-well left out of the layout script) were each caught in the same runs.
+The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
+
+The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` on revision cfdf0a3 records the model beside the transistors at every corner in runs/model.md: crossovers within 1.3 MHz and phase margins within 1.7 degrees of the Tian probes, HD3 within 4.3 dB of the hd3 bench at the slow corners, and noise within 0.1 nV/rtHz of the noise bench. The model's 20 MHz multitone record (`make sndr`, seed 1, ss_hot) gives an SNDR of 43.2 dB, set by third-order products of the input pair's tanh at the 0.8 Vppd peak (runs/sndr.md, model).
+
+The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
 `make crossings` runs the shorter benches at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md. The CMFB amplifier's headroom is missed at sf_cold with the outputs at 0.9 V, which signoff/pending lists with its figure, and doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts.
 
@@ -82,7 +87,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every bench |
 | Magic | draws the core with the kit's device generators, DRC and extraction (run by `signoff`) |
 | netgen | LVS (run by `signoff`) |
-| Python 3.11 with numpy, pytest and gdstk | measurements, tables, sizing, the layout script's assembly of the generated cells, and tests (`make setup` installs the packages) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | measurements, tables, sizing, the behavioural model and its fits, plots, the layout script's assembly of the generated cells, and tests (`make setup` installs the packages) |
 | KLayout's Python module, from $PYTHON_EXE | the picture of the layout (`make layout-png`) |
 | the SKY130 PDK under $PDK_ROOT | device models, the Magic technology and the KLayout DRC deck |
 
@@ -100,10 +105,12 @@ The project needs these tools on the machine:
 | `make layout-png` | draws the core and writes doc/img/layout.png |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
 | `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
+| `make model` | runs the model bench with the hd3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
+| `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
+| `make datasheet` | regenerates the tables and plots of doc/datasheet.rst from the last sign-off run and the model record |
 | `make agreement` | compares the loop bench's T at 1 kHz with A times beta from the ac bench at every corner of the last sign-off run, within 1 dB |
 | `make test` | unit tests, the sign-off and the agreement check |
 
-`make model`, `make sndr` and `make datasheet` are not built yet and fail with a message.
 
 ## Files
 
@@ -111,8 +118,8 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
-| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture |
+| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record and the datasheet generator |
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
-| doc/ | design review, design notes, and generated pictures in img/ |
+| doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
 | runs/ | recorded results of runs that CI does not make |
