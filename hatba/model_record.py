@@ -90,10 +90,12 @@ def markdown(records, commit):
     ]
     for corner, record in records.items():
         figures = record["figures"]
-        verdict = "met" if figures["settle_error_pct"] <= SETTLING_LIMIT else "missed"
+        error = figures.get("settle_error_pct", math.nan)
+        verdict = "met" if error <= SETTLING_LIMIT else "missed"
         lines.append(f"| {corner} | {_settled(record, 't_model_ns', 'model_settled')} | "
                      f"{_settled(record, 't_transistor_ns', 'transistor_settled')} | "
-                     f"{_number(figures['settle_error_pct'])} | {SETTLING_LIMIT:g}% or less, {verdict} |")
+                     f"{_number(error) if math.isfinite(error) else 'not given, neither step settles'} | "
+                     f"{SETTLING_LIMIT:g}% or less, {verdict} |")
     lines += [
         "",
         "## Loops",
@@ -187,7 +189,7 @@ def main(argv=None):
     (record_folder / "model.md").write_text(markdown(records, commit))
     log(f"wrote {record_folder / 'model.md'}")
     missed = [corner for corner, record in records.items()
-              if record["figures"]["settle_error_pct"] > SETTLING_LIMIT]
+              if not record["figures"].get("settle_error_pct", math.nan) <= SETTLING_LIMIT]
     if missed or any(codes[corner] != 0 for corner in corners):
         log(f"settling agreement missed at {', '.join(missed)}" if missed else "a signoff sim run failed")
         return 1

@@ -12,6 +12,7 @@ import gdstk
 import numpy as np
 import pytest
 
+import test_measure as measure_cases
 from hatba import datasheet
 from hatba.datasheet import DatasheetError
 
@@ -29,20 +30,9 @@ TEMPLATE = "\n\n".join(
 # Fixtures
 
 def write_wrdata(path, columns):
-    # the layout of ngspice wrdata with wr_singlescale and wr_vecnames
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + "".join(f"{value: .10e} " for value in row) for row in np.column_stack(data)]
+    # write a run's file where its folder does not exist yet
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    return measure_cases.write_wrdata(path, columns)
 
 
 def committed_digest(path):
