@@ -20,7 +20,7 @@ from matplotlib.figure import Figure
 
 from hatba import measure
 from hatba.model import Corner, ModelError
-from hatba.model_bench import sine_hd3
+from hatba.model_bench import STEP_TIMES, sine_hd3, step_input
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "hatba/datasheet.py"
@@ -35,10 +35,6 @@ FIGURE_SIZE = (7.0, 4.0)
 DPI = 100
 PNG_LIMIT = 80_000
 
-# The settle bench's mixer step in differential volts. Keep in step with benches/settle.sp.
-STEP_LOW, STEP_HIGH = -0.22, 0.22
-STEP_TIMES = (20e-9, 220e-9)
-STEP_EDGE = 1e-9
 SETTLE_WINDOW = 100e-9
 
 HD3_FREQUENCY = 5e6
@@ -529,19 +525,15 @@ def loop_gain_plot(spec, corners):
     figure, axes = new_plot(2, 2)
     colour = colours(corners)
     tags = []
-    names = [f"{mode}_{part}" for mode in ("dm", "cm") for part in ("vp", "vn", "ip", "in")]
     for corner in corners:
         folder = spec / "loop" / corner
         tags.append(netlist_tag(folder))
-        runs = [measure.read_wrdata(folder / name, ["frequency", *names])
-                for name in ("loop_v.dat", "loop_i.dat")]
-        freq = runs[0]["frequency"].real
-        if not np.array_equal(freq, runs[1]["frequency"].real):
-            raise DatasheetError(f"{folder}: loop_v.dat and loop_i.dat hold different frequencies")
+        try:
+            freq, loops = measure.read_loops(folder / "loop_v.dat", folder / "loop_i.dat")
+        except measure.MeasureError as error:
+            raise DatasheetError(f"{folder}: {error}") from None
         for column, mode in enumerate(("dm", "cm")):
-            sides = [(run[f"{mode}_{a}"], run[f"{mode}_{b}"])
-                     for run in runs for a, b in (("vp", "vn"), ("ip", "in"))]
-            loop = measure.loop_gain_fd(mode, *sides)
+            loop = loops[mode]
             axes[0][column].semilogx(freq, 20 * np.log10(np.abs(loop)), color=colour[corner], label=corner)
             axes[1][column].semilogx(freq, np.degrees(np.unwrap(np.angle(loop))), color=colour[corner])
     for column, title in enumerate(("Differential loop", "Common-mode loop")):
@@ -554,13 +546,6 @@ def loop_gain_plot(spec, corners):
             axes[row][column].grid(True, which="both", alpha=0.3)
     axes[0][0].legend(fontsize=7)
     return finish(figure), one_tag(tags, "loop")
-
-
-def step_input(t):
-    t = np.asarray(t, dtype=float)
-    rise = np.clip((t - STEP_TIMES[0]) / STEP_EDGE, 0, 1)
-    fall = np.clip((t - STEP_TIMES[1]) / STEP_EDGE, 0, 1)
-    return STEP_LOW + (STEP_HIGH - STEP_LOW) * (rise - fall)
 
 
 def settling_error(time, output):

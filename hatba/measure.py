@@ -406,6 +406,34 @@ def crossover_and_margin(freq, T):
     return Crossover(crossings[0], 180 + math.degrees(phase_at), crossings)
 
 
+LOOP_TEMPLATES = ("{mode}_vp", "{mode}_vn", "{mode}_ip", "{mode}_in")
+
+
+def read_loops(file_v, file_i, freq_name="frequency", templates=LOOP_TEMPLATES,
+               tags=(("dm", "dm"), ("cm", "cm")), v_amp=1.0, i_amp=1.0):
+    # Read the voltage- and current-injection files of the Tian probes and return the
+    # frequency and the loop gain of each mode. tags pairs each mode with its column tag.
+    runs = []
+    for path in (file_v, file_i):
+        names = [freq_name] + [template.format(mode=tag) for _, tag in tags for template in templates]
+        runs.append(read_wrdata(path, names))
+    freq = runs[0][freq_name].real
+    if (runs[1][freq_name].shape != freq.shape
+            or not np.allclose(runs[1][freq_name].real, freq, rtol=1e-9, atol=0)):
+        raise MeasureError("the two files have different frequency points")
+
+    # compute each loop
+    loops = {}
+    for mode, tag in tags:
+        v_p, v_n, i_p, i_n = (template.format(mode=tag) for template in templates)
+        loops[mode] = loop_gain_fd(
+            mode,
+            (runs[0][v_p], runs[0][v_n]), (runs[0][i_p], runs[0][i_n]),
+            (runs[1][v_p], runs[1][v_n]), (runs[1][i_p], runs[1][i_n]),
+            v_amp=v_amp, i_amp=i_amp)
+    return freq, loops
+
+
 def magnitude_at(freq, x, f0):
     freq, x = _sweep(freq, x, "response")
     if not freq[0] <= f0 <= freq[-1]:
@@ -663,29 +691,12 @@ def worst(values, sense):
 
 def _loop(args):
     modes = {"dm": args.dm_tag, "cm": args.cm_tag}
-    templates = (args.v_p, args.v_n, args.i_p, args.i_n)
+    freq, loops = read_loops(args.file_v, args.file_i, args.freq,
+                             (args.v_p, args.v_n, args.i_p, args.i_n), tuple(modes.items()),
+                             args.v_amp, args.i_amp)
 
-    # read both injection files
-    runs = []
-    for path in (args.file_v, args.file_i):
-        names = [args.freq] + [template.format(mode=tag)
-                               for tag in modes.values() for template in templates]
-        runs.append(read_wrdata(path, names))
-    freq = runs[0][args.freq].real
-    if (runs[1][args.freq].shape != freq.shape
-            or not np.allclose(runs[1][args.freq].real, freq, rtol=1e-9, atol=0)):
-        raise MeasureError("the two files have different frequency points")
-
-    # compute both loops
+    # find both crossovers
     figures = []
-    loops = {}
-    for mode, tag in modes.items():
-        v_p, v_n, i_p, i_n = (template.format(mode=tag) for template in templates)
-        loops[mode] = loop_gain_fd(
-            mode,
-            (runs[0][v_p], runs[0][v_n]), (runs[0][i_p], runs[0][i_n]),
-            (runs[1][v_p], runs[1][v_n]), (runs[1][i_p], runs[1][i_n]),
-            v_amp=args.v_amp, i_amp=args.i_amp)
     crossings = {}
     for mode in modes:
         crossings[mode] = crossover_and_margin(freq, loops[mode])

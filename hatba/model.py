@@ -18,11 +18,6 @@ def _s(freq):
     return 2j * math.pi * np.asarray(freq, dtype=float)
 
 
-def _positive(name, value):
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-        raise ModelError(f"{name} must be a positive number, not {value!r}")
-
-
 # OTA, differential, from vx to drv
 
 @dataclass(frozen=True)
@@ -49,10 +44,6 @@ class Ota:
         wz = 2 * math.pi * self.z_hz
         numerator = 1 + s / wz if math.isfinite(wz) else 1 + 0 * s
         return self.a0 * numerator / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz)))
-
-    @property
-    def gbw_hz(self):
-        return self.a0 * self.p1_hz
 
 
 # feedback network seen from the OTA's inputs

@@ -82,7 +82,7 @@ def loop_deck(header, netlist):
     ]
     runs = [("vinjp", 1, 0, "vinjn", 1, 180), ("iinjp", 1, 0, "iinjn", 1, 180),
             ("vinjp", 1, 0, "vinjn", 1, 0), ("iinjp", 1, 0, "iinjn", 1, 0)]
-    for number, (p, p_mag, p_phase, n, n_mag, n_phase) in enumerate(runs):
+    for p, p_mag, p_phase, n, n_mag, n_phase in runs:
         for source in ("vinjp", "vinjn", "iinjp", "iinjn"):
             lines.append(f"alter @{source}[acmag] = 0")
         lines += [f"alter @{p}[acmag] = {p_mag}", f"alter @{p}[acphase] = {p_phase}",
@@ -316,6 +316,7 @@ def settle_or_bound(t, v, label):
 
 def step_input(t):
     # differential mixer voltage of the step, with its 1 ns edges
+    t = np.asarray(t, dtype=float)
     swing = STEP_HIGH - STEP_LOW
     low = STEP_LOW - STEP_HIGH
     rise = np.clip((t - STEP_TIMES[0]) / 1e-9, 0, 1)
@@ -353,13 +354,7 @@ def run(folder, header, netlist, temperature):
 
 def analyse(folder, temperature):
     # read the transistor loops
-    names = [f"{tag}_{vector}" for tag in ("dm", "cm") for vector in ("vp", "vn", "ip", "in")]
-    runs = [measure.read_wrdata(folder / name, names) for name in ("loop_v.dat", "loop_i.dat")]
-    freq = measure.read_wrdata(folder / "loop_v.dat", ["frequency"])["frequency"].real
-    loops = {}
-    for tag in ("dm", "cm"):
-        sides = [(run[f"{tag}_{a}"], run[f"{tag}_{b}"]) for run in runs for a, b in (("vp", "vn"), ("ip", "in"))]
-        loops[tag] = measure.loop_gain_fd(tag, sides[0], sides[1], sides[2], sides[3])
+    freq, loops = measure.read_loops(folder / "loop_v.dat", folder / "loop_i.dat")
     transistor = {tag: measure.crossover_and_margin(freq, loops[tag]) for tag in loops}
 
     # read the OTA and the divider in the differential voltage run
