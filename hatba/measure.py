@@ -16,6 +16,7 @@ class MeasureError(ValueError):
 
 Crossover = namedtuple("Crossover", "frequency phase_margin_deg crossings")
 Distortion = namedtuple("Distortion", "fundamental hd2_dbc hd3_dbc")
+Intermodulation = namedtuple("Intermodulation", "tone1 tone2 low high im3_dbc")
 Instance = namedtuple("Instance", "name nets cell where")
 Subcircuit = namedtuple("Subcircuit", "ports instances where")
 Resistor = namedtuple("Resistor", "path ends")
@@ -643,6 +644,40 @@ def hd3_dbc(t, v, f0, periods=4, start=None):
     return harmonic_distortion(t, v, f0, periods, start).hd3_dbc
 
 
+def intermodulation(t, v, f1, f2, start=None):
+    # Both tones and both third-order products sit on the grid of the tones' common frequency,
+    # so one period of it holds whole periods of each and no window is needed.
+    if not (f1 > 0 and f2 > 0) or f1 == f2:
+        raise MeasureError(f"tones {f1:.6g} and {f2:.6g} Hz must be positive and distinct")
+    low_tone, high_tone = sorted((f1, f2))
+    if any(abs(tone - round(tone)) > 1e-6 * tone for tone in (low_tone, high_tone)):
+        raise MeasureError(f"tones {f1:.6g} and {f2:.6g} Hz must be whole numbers of hertz")
+    base = math.gcd(round(low_tone), round(high_tone))
+    if 2 * low_tone - high_tone <= 0:
+        raise MeasureError("tones too far apart: 2 f1 - f2 is not a positive frequency")
+    _, values, _, _ = _uniform_periods(t, v, base, 1, start)
+    spectrum = np.fft.rfft(values) / values.size
+    orders = [round(frequency / base) for frequency in
+              (low_tone, high_tone, 2 * low_tone - high_tone, 2 * high_tone - low_tone)]
+    if 2 * orders[3] >= values.size:
+        raise MeasureError("record too coarse for the upper product")
+    tone1, tone2, low, high = (2 * abs(spectrum[order]) for order in orders)
+
+    # take the worse product against the smaller tone
+    smaller = min(tone1, tone2)
+    if smaller < 0.1 * max(tone1, tone2):
+        raise MeasureError(f"no signal at one of the tones {f1:.6g} and {f2:.6g} Hz "
+                           f"({tone1:.3g} and {tone2:.3g} V)")
+    worse = max(low, high)
+    if worse < 1e-9 * smaller:
+        raise MeasureError("both products are below numerical noise, the record is not a simulation result")
+    return Intermodulation(tone1, tone2, low, high, 20 * math.log10(worse / smaller))
+
+
+def im3_dbc(t, v, f1, f2, start=None):
+    return intermodulation(t, v, f1, f2, start).im3_dbc
+
+
 def _phasor(grid, values, f0):
     # fit cosine, sine and offset
     phase = 2 * math.pi * f0 * (grid - grid[0])
@@ -738,6 +773,17 @@ def _hd3_figures(args):
     figures = [("hd3_dbc", distortion.hd3_dbc)]
     if args.cm:
         _, values, _, _ = _uniform_periods(time, common, args.f0, args.periods, args.start)
+        figures.append(("out_cm_v", float(np.mean(values))))
+    return figures
+
+
+def _im3_figures(args):
+    time, output, common = _differential(args, args.file, args.outp, args.outn)
+    result = intermodulation(time, output, args.f1, args.f2, args.start)
+    figures = [("im3_dbc", result.im3_dbc), ("tone_v", min(result.tone1, result.tone2))]
+    if args.cm:
+        base = math.gcd(round(args.f1), round(args.f2))
+        _, values, _, _ = _uniform_periods(time, common, base, 1, args.start)
         figures.append(("out_cm_v", float(np.mean(values))))
     return figures
 
@@ -851,6 +897,14 @@ def _parser():
     hd3.add_argument("--f0", type=float, required=True)
     hd3.set_defaults(measure=_hd3_figures)
 
+    im3 = commands.add_parser("im3", help="third-order intermodulation of two tones")
+    im3.add_argument("file")
+    im3.add_argument("--f1", type=float, required=True)
+    im3.add_argument("--f2", type=float, required=True)
+    im3.add_argument("--start", type=float, default=None,
+                     help="analysis start in s, default one period of the tones' common frequency before the end")
+    im3.set_defaults(measure=_im3_figures)
+
     gain = commands.add_parser("gain", help="v(outp,outn) over v(inp,inn) at f0")
     gain.add_argument("file")
     gain.add_argument("--f0", type=float, required=True)
@@ -881,7 +935,7 @@ def _parser():
     noise.set_defaults(measure=_noise_figures)
 
     # add shared transient options
-    for command in (settle, hd3, gain):
+    for command in (settle, hd3, im3, gain):
         command.add_argument("--time", default="time")
         command.add_argument("--outp", default="v(outp)")
         command.add_argument("--outn", default="v(outn)")
@@ -889,7 +943,7 @@ def _parser():
         command.add_argument("--periods", type=int, default=4)
         command.add_argument("--start", type=float, default=None,
                              help="analysis start in s, default the last periods of the record")
-    for command in (settle, hd3):
+    for command in (settle, hd3, im3):
         command.add_argument("--cm", action="store_true", help="also print out_cm_v")
     return parser
 

@@ -505,6 +505,100 @@ def test_hd3_command(tmp_path):
     assert figures(done.stdout)["hd3_dbc"] == pytest.approx(-60.0, abs=1e-3)
 
 
+# Two-tone intermodulation
+
+def cubic_two_tone(times, f1, f2, a1, a2, c3):
+    # y = x + c3 x^3 of two tones; its products are known in closed form
+    x = a1 * np.cos(2 * math.pi * f1 * times + 0.4) + a2 * np.cos(2 * math.pi * f2 * times + 1.3)
+    return x + c3 * x ** 3
+
+
+def cubic_im3_dbc(a1, a2, c3):
+    # worse of 2 f1 - f2 (3/4 c3 a1^2 a2) and 2 f2 - f1 (3/4 c3 a1 a2^2) against the smaller tone,
+    # each tone grown by its own compression and the other tone's cross term
+    tone1 = a1 + c3 * (0.75 * a1 ** 3 + 1.5 * a1 * a2 ** 2)
+    tone2 = a2 + c3 * (0.75 * a2 ** 3 + 1.5 * a2 * a1 ** 2)
+    product = 0.75 * abs(c3) * max(a1 ** 2 * a2, a1 * a2 ** 2)
+    return 20 * math.log10(product / min(abs(tone1), abs(tone2)))
+
+
+IM3_TIMES = np.arange(int(2.5e-6 / 0.25e-9) + 1) * 0.25e-9
+
+
+def test_im3_known_cubic():
+    f1, f2 = 18.6e6, 19.8e6
+    for c3 in (-0.6, -0.06):
+        signal = cubic_two_tone(IM3_TIMES, f1, f2, 0.2, 0.2, c3)
+        expect = cubic_im3_dbc(0.2, 0.2, c3)
+        got = measure.im3_dbc(IM3_TIMES, signal, f1, f2)
+        print(f"im3: cubic {c3}: expect {expect:.3f} dBc, got {got:.3f}")
+        assert got == pytest.approx(expect, abs=0.5)
+
+    print("im3: a tenfold cubic raises the products by 20 dB")
+    weak = measure.im3_dbc(IM3_TIMES, cubic_two_tone(IM3_TIMES, f1, f2, 0.2, 0.2, -0.06), f1, f2)
+    strong = measure.im3_dbc(IM3_TIMES, cubic_two_tone(IM3_TIMES, f1, f2, 0.2, 0.2, -0.6), f1, f2)
+    assert strong - weak == pytest.approx(20, abs=0.5)
+
+
+def test_im3_unequal_tones_both_orders():
+    f1, f2 = 18.6e6, 19.8e6
+    signal = cubic_two_tone(IM3_TIMES, f1, f2, 0.25, 0.1, -0.3)
+    expect = cubic_im3_dbc(0.25, 0.1, -0.3)
+    forward = measure.intermodulation(IM3_TIMES, signal, f1, f2)
+    backward = measure.intermodulation(IM3_TIMES, signal, f2, f1)
+    print(f"im3: unequal tones: expect {expect:.3f} dBc, got {forward.im3_dbc:.3f} and "
+          f"{backward.im3_dbc:.3f}; products {forward.low:.3g} below, {forward.high:.3g} above")
+    assert forward.im3_dbc == pytest.approx(expect, abs=0.5)
+    assert backward.im3_dbc == pytest.approx(forward.im3_dbc, abs=1e-9)
+    assert forward.low > 2 * forward.high
+    assert forward.tone1 == pytest.approx(backward.tone1) and forward.tone1 > forward.tone2
+
+    print("im3: the worse product is taken whichever side it is on")
+    mirrored = cubic_two_tone(IM3_TIMES, f1, f2, 0.1, 0.25, -0.3)
+    assert measure.im3_dbc(IM3_TIMES, mirrored, f1, f2) == pytest.approx(expect, abs=0.5)
+
+
+def test_im3_rejects():
+    f1, f2 = 18.6e6, 19.8e6
+    signal = cubic_two_tone(IM3_TIMES, f1, f2, 0.2, 0.2, -0.3)
+    print("im3: a record shorter than one period of the common frequency must fail")
+    with pytest.raises(MeasureError, match="shorter than 1 periods"):
+        measure.im3_dbc(IM3_TIMES[:4000], signal[:4000], f1, f2)
+    print("im3: equal tones must fail")
+    with pytest.raises(MeasureError, match="distinct"):
+        measure.im3_dbc(IM3_TIMES, signal, f1, f1)
+    print("im3: a missing tone must fail")
+    with pytest.raises(MeasureError, match="no signal"):
+        measure.im3_dbc(IM3_TIMES, np.cos(2 * math.pi * f1 * IM3_TIMES), f1, f2)
+    print("im3: NaN in the record must fail")
+    broken = signal.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.im3_dbc(IM3_TIMES, broken, f1, f2)
+
+
+def test_im3_command(tmp_path):
+    f1, f2 = 18.6e6, 19.8e6
+    differential = cubic_two_tone(IM3_TIMES, f1, f2, 0.2, 0.2, -0.3)
+    path = write_wrdata(tmp_path / "im3.txt", {"time": IM3_TIMES, "v(outp)": 0.7 + differential / 2,
+                                               "v(outn)": 0.7 - differential / 2})
+    print("im3 command: two tones near 19 MHz")
+    done = run_cli("im3", path, "--f1", f1, "--f2", f2, "--cm")
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["im3_dbc"] == pytest.approx(cubic_im3_dbc(0.2, 0.2, -0.3), abs=0.5)
+    assert values["out_cm_v"] == pytest.approx(0.7, abs=1e-6)
+
+    print("im3 command: a missing file and a garbled file must fail")
+    assert run_cli("im3", tmp_path / "none.txt", "--f1", f1, "--f2", f2).returncode != 0
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-0", "x-0", 50))
+    done = run_cli("im3", garbled, "--f1", f1, "--f2", f2)
+    print(done.stderr)
+    assert done.returncode != 0 and done.stdout == ""
+
+
 # Gain
 
 def divider_signals(f0, delay_deg=1.2):
