@@ -25,10 +25,10 @@ xdda outp outn vocm vcmfb vbn en vdd 0 hatba_cmfb
 cw_enb enb 0 10f
 
 * stage-1 load shares with their drains held at the o1 level
-xcmfbp o1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xcmfbn o1n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xfixp f1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xfixn f1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xcmfbp o1p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xcmfbn o1n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xfixp f1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+xfixn f1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
 vo1p o1p 0 {vo1}
 vo1n o1n 0 {vo1}
 vf1p f1p 0 {vo1}

@@ -25,8 +25,8 @@ xclampn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * make vbp
 * 20 uA, 5 um per 10 uA
 xleg vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 20 uA, width set so that a 4 x 10 um fixed share carries 40 uA at tt with its drain at 0.9 V
-xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.4 l=1 nf=2 ad=3.103 as=6.206 pd=21.98 ps=43.96
+* 20 uA, L 2 like the fixed shares that it mirrors into
+xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.8 l=2 nf=4 ad=6.206 as=9.309 pd=43.96 ps=65.94
 * lifts vbp when disabled, no DC current
 xclampp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

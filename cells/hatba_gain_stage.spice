@@ -2,29 +2,30 @@
 .subckt hatba_gain_stage o1p o1n o2p o2n vbn en enb vdd vss
 
 * lvt drivers
-* 210 uA at gm/ID 14 and ss_cold, gm2 3 mS; Vdsat 0.11 V fits under the follower gate at the 0.9 V peak
+* 300 uA at ss_cold, gm2 near 4 mS, which lifts the o2 pole to hold the margin at the faster loop
+* W 600 keeps Vdsat near 0.12 V under the follower gate at the 0.9 V peak
 * L 1 for gm/gds near 45, and a Vsg that keeps the stage-1 loads saturated at ff_hot
-xm2p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
-xm2n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+xm2p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xm2n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 
 * sinks
-* 20 bias units, 200 uA
-xm3p o2p vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xm3n o2n vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 30 bias units, 300 uA
+xm3p o2p vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+xm3n o2n vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
 
 * Miller compensation
-* Cc 2.77 pF sets the loop crossover near 40 MHz with beta 0.355; sized up with the wider pair's gm1
-* to hold the phase margin above 74 deg at ff_cold
+* Cc 2.32 pF sets the loop crossover near 50 MHz at tt with beta 0.355, as high as the phase
+* margin allows at ff_hot, because the error at vx near 19 MHz falls with the crossover
 * Rz 770 Ohm, about 2.3/gm2, puts the zero in the left half plane near 150 MHz
 * A larger Rz lifts the phase margin but leaves a doublet that slows the 0.1% settling.
 * The MIM bottom plate sits on the low-impedance o2.
 xrzp o1p zp vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-* two 30 x 22.7 um units, 1.38 pF each; the kit's generator draws no MIM over 30 um a side
-xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
-xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
+* two 30 x 19 um units, 1.16 pF each; the kit's generator draws no MIM over 30 um a side
+xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=19
+xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
-xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
-xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=22.7
+xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
+xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 
 * hold the stage off when disabled
 * o1 at vdd turns the driver off, so the o2 clamp takes only the driver's leakage

@@ -56,7 +56,7 @@ PROBED = ("vxp", "vxn", "o1p", "o1n", "o2p", "o2n", "xfb_fbp", "xfb_fbn")
 # units per device, each drawn by the generator once and placed as often
 UNITS = {
     "xin.xm1p": 4, "xin.xm1n": 4, "xin.xmt": 2, "xin.xmcp": 4, "xin.xmcn": 4,
-    "xgain.xm2p": 4, "xgain.xm2n": 4, "xgain.xm3p": 2, "xgain.xm3n": 2,
+    "xgain.xm2p": 6, "xgain.xm2n": 6, "xgain.xm3p": 2, "xgain.xm3n": 2,
     "xfol.xm4p": 2, "xfol.xm4n": 2, "xfol.xm5p": 5, "xfol.xm5n": 5,
     "xcmfb.xload": 2, "xcmfb.xrefload": 2,
 }
@@ -66,26 +66,26 @@ UNITS = {
 # "|" the centre line, which every row is placed about.
 FLOORPLAN = (
     ("sinks_a", ["~xfol.xm5p", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "~xfol.xm5p",
-                 "xgain.xm3p", "xgain.xm3n", "xin.xmt",
+                 "xgain.xm3p", "xgain.xm3n",
                  "xcmfb.xtailsp", "xcmfb.xtailrp", "xcmfb.xtailsn", "xcmfb.xtailrn", "xbias.xleg", "xbias.xref"]),
     ("sinks_b", ["~xfol.xm5n", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "~xfol.xm5n",
-                 "xgain.xm3n", "xgain.xm3p", "xin.xmt",
+                 "xgain.xm3n", "xgain.xm3p",
                  "xgain.xclampp", "xgain.xclampn", "xbias.xclampn", "xbias.xinvn", "xbias.xpassn"]),
     ("followers", [("well", ["xfol.xm4p", "xfol.xm4p"]), "|", ("well", ["xfol.xm4n", "xfol.xm4n"])]),
     ("miller", ["xgain.xrzp", "xgain.xccp1", "xgain.xccp2", "|", "xgain.xccn1", "xgain.xccn2", "xgain.xrzn"]),
     ("drivers", ["~xin.xmcp", "xin.xmcp", "xin.xmcn", "xin.xmfp", "xin.xmcn", "xin.xmcp",
-                 "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "|",
-                 "xgain.xm2n", "xgain.xm2n", "xgain.xm2n", "xgain.xm2n",
+                 "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "|",
+                 "xgain.xm2n", "xgain.xm2n", "xgain.xm2n", "xgain.xm2n", "xgain.xm2n", "xgain.xm2n",
                  "xin.xmcn", "xin.xmcp", "xin.xmfn", "xin.xmcp", "xin.xmcn", "~xin.xmcn"]),
-    ("pair_a", ["~xin.xm1p", "xin.xm1p", "xin.xm1n", "xin.xm1n", "xin.xm1p", "~xin.xm1p",
+    ("pair_a", ["~xin.xm1p", "xin.xm1p", "xin.xm1n", "xin.xm1n", "xin.xm1p", "~xin.xm1p", "xin.xmt",
                 "xcmfb.xsensep", "xcmfb.xrefp", "xcmfb.xrefn", "xcmfb.xsensen",
                 "~xcmfb.xload", "xcmfb.xload", "xcmfb.xrefload", "xcmfb.xrefload", "xcmfb.xload",
                 "~xcmfb.xload", "xbias.xvbp"]),
-    ("pair_b", ["~xin.xm1n", "xin.xm1n", "xin.xm1p", "xin.xm1p", "xin.xm1n", "~xin.xm1n",
+    ("pair_b", ["~xin.xm1n", "xin.xm1n", "xin.xm1p", "xin.xm1p", "xin.xm1n", "~xin.xm1n", "xin.xmt",
                 "~xfb.xrip", "xfb.xrip", "xfb.xrin", "xfb.xrfp1", "xfb.xrfn1", "xfb.xrfp2", "xfb.xrfn2",
                 "~xfb.xrip",
                 "xgain.xoffp", "xgain.xoffn", "xcmfb.xoff", "xbias.xclampp", "xbias.xinvp", "xbias.xpassp"]),
-    ("degeneration", ["xcmfb.xdegp", "xcmfb.xdegn"]),
+    ("degeneration", ["xcmfb.xdegp", "xin.xrsp1", "xin.xrsp2", "|", "xin.xrsn1", "xin.xrsn2", "xcmfb.xdegn"]),
 )
 
 # drawn lying down, so that a long resistor fits a short row
