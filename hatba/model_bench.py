@@ -28,6 +28,11 @@ STEP_END = 420e-9
 STEP_WINDOW = STEP_TIMES[1] - STEP_TIMES[0]
 HD3_AMPLITUDE = 0.4
 HD3_FREQUENCY = 5e6
+# the im3 bench's two tones, each levelled to the peak at the output
+IM3_TONES = (18.6e6, 19.8e6)
+IM3_AMPLITUDE = 0.2
+IM3_SETTLE = 0.6e-6
+IM3_STEP = 0.25e-9
 NOISE_FREQUENCY = 1e6
 # fit the loop up to this multiple of the crossover
 FIT_SPAN = 3
@@ -333,6 +338,22 @@ def sine_hd3(amplifier, peak=HD3_AMPLITUDE):
     return measure.hd3_dbc(times, output, HD3_FREQUENCY, periods=10, start=1e-6)
 
 
+def two_tone_im3(amplifier, tones=IM3_TONES, peak=IM3_AMPLITUDE):
+    # The im3 bench levels each tone by its ac run from the mixer, so the model levels each by its
+    # own closed loop at that tone rather than by the ideal gain.
+    amplitudes = [peak / float(abs(amplifier.closed_loop(tone))) for tone in tones]
+
+    # settle, then record one period of the tones' common frequency
+    common = math.gcd(*(round(tone) for tone in tones))
+    times = np.arange(math.ceil((IM3_SETTLE + 1 / common) / IM3_STEP) + 1) * IM3_STEP
+
+    def source(time):
+        return sum(amplitude * math.sin(2 * math.pi * tone * time) for amplitude, tone in zip(amplitudes, tones))
+
+    times, output = amplifier.transient(source, times[-1], times)
+    return measure.im3_dbc(times, output, *tones, start=IM3_SETTLE)
+
+
 def pair_share(vectors, row):
     # The input-pair block's devices sit under xdut.xin in the leaf core.
     totals = measure._device_totals(vectors)
@@ -439,6 +460,7 @@ def analyse(folder, temperature):
         "bw_mhz": bandwidth(frequencies, amplifier.closed_loop(frequencies)) / 1e6,
         "hd3_dbc": sine_hd3(amplifier),
         "hd3_stage_dbc": 20 * math.log10(amplifier.hd3(HD3_AMPLITUDE, HD3_FREQUENCY)),
+        "im3_dbc": two_tone_im3(amplifier),
         "noise_nv": float(noise.input_nv(divider, NOISE_FREQUENCY)),
         "slew_v_per_us": slew / 1e6,
         "a0_db": 20 * math.log10(a0),

@@ -1,13 +1,17 @@
 # Model bench tests
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hatba import measure
 from hatba import model_bench as bench
-from hatba.model import Ota
+from hatba.model import Amplifier, Feedback, Ota
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_fit_recovers_a_known_gain():
@@ -80,3 +84,56 @@ def test_runs_only_under_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
+
+
+# Two-tone IM3
+
+def tanh_pair_im3(amplifier, tones, peak):
+    # Each tone leaves peak / |A| across the pair, whose tanh has a cubic of -1/(3 V^2), so
+    # 2 fa - fb gets Ea^2 Eb / (4 V^2) that the loop passes on by A / (1 + T).
+    ota = amplifier.ota
+    limit = ota.slew_v_per_s / (ota.a0 * 2 * math.pi * ota.p1_hz)
+    across = {tone: peak / abs(ota.gain(tone)) for tone in tones}
+    products = []
+    for near, far in (tones, tones[::-1]):
+        product = 2 * near - far
+        injected = across[near] ** 2 * across[far] / (4 * limit ** 2)
+        products.append(injected * abs(ota.gain(product) / (1 + amplifier.loop_gain(product))))
+    return 20 * math.log10(max(products) / peak)
+
+
+def tanh_amplifier(slew):
+    # one pole, no divider pole and linear output stages, so the pair's tanh is the only bend
+    return Amplifier(Ota(2000, 50e3, math.inf, slew_v_per_s=slew), Feedback(100.0, 1000.0, 2000.0))
+
+
+@pytest.mark.parametrize("slew", [150e6, 300e6])
+def test_two_tone_im3_of_the_pair_tanh(slew):
+    amplifier = tanh_amplifier(slew)
+    expect = tanh_pair_im3(amplifier, bench.IM3_TONES, bench.IM3_AMPLITUDE)
+    found = bench.two_tone_im3(amplifier)
+    print(f"model bench: slew {slew / 1e6:g} V/us, IM3 {found:.2f} dBc against {expect:.2f} dBc in closed form")
+    assert found == pytest.approx(expect, abs=0.5)
+
+
+def test_two_tone_im3_follows_the_amplitude():
+    print("model bench: tones at half the peak lower IM3 by 12 dB, the tones in either order agree")
+    amplifier = tanh_amplifier(300e6)
+    full = bench.two_tone_im3(amplifier)
+    half = bench.two_tone_im3(amplifier, peak=bench.IM3_AMPLITUDE / 2)
+    backward = bench.two_tone_im3(amplifier, tones=bench.IM3_TONES[::-1])
+    print(f"model bench: {full:.2f} dBc at the peak, {half:.2f} dBc at half, {backward:.2f} dBc reversed")
+    assert full - half == pytest.approx(20 * math.log10(4), abs=0.3)
+    assert backward == pytest.approx(full, abs=1e-9)
+
+
+def test_im3_tones_match_the_bench():
+    print("model bench: the tones are those of benches/im3.sp and its measure command")
+    deck = (ROOT / "benches" / "im3.sp").read_text()
+    params = dict(re.findall(r"^\.param\s+(f[12])\s*=\s*(\S+)", deck, re.MULTILINE))
+    assert sorted(params) == ["f1", "f2"]
+    assert (float(params["f1"]), float(params["f2"])) == bench.IM3_TONES
+    config = (ROOT / "signoff" / "hatba.toml").read_text()
+    post = re.search(r"hatba\.measure im3 .*--f1 (\S+) --f2 (\S+)", config)
+    assert post is not None
+    assert (float(post.group(1)), float(post.group(2))) == bench.IM3_TONES
