@@ -9,11 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hatba.crossings import CrossingError, read_figures, revision, values
+from hatba.model_bench import IM3_AMPLITUDE, IM3_SETTLE, IM3_TONES
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hatba.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-BENCHES = ("model", "hd3", "noise")
+BENCHES = ("model", "hd3", "im3", "noise")
 SETTLING_LIMIT = 15.0
 
 
@@ -46,11 +47,13 @@ def read_corner(corner, out, commit):
     record = json.loads(path.read_text())
     try:
         hd3 = values(read_figures(folder / "hd3" / corner), "hd3_dbc")[-1]
+        im3 = values(read_figures(folder / "im3" / corner), "im3_dbc")[-1]
         noise = values(read_figures(folder / "noise" / corner), "en_nv")[-1]
     except CrossingError as error:
         raise RecordError(f"{corner}: {error}") from None
     record["revision"] = commit
     record["transistor"]["hd3_dbc"] = hd3
+    record["transistor"]["im3_dbc"] = im3
     record["transistor"]["noise_nv"] = noise
     return record
 
@@ -131,6 +134,24 @@ def markdown(records, commit):
                      f"{_number(transistor['hd3_dbc'])} | "
                      f"{_number(model['noise_nv'])} | {_number(transistor['leaf_noise_nv'])} | "
                      f"{_number(transistor['noise_nv'])} |")
+    low, high = sorted(IM3_TONES)
+    lines += [
+        "",
+        "## IM3 near the band edge",
+        "",
+        "IM3 is the worse third-order product against the smaller tone, for two tones at "
+        f"{low / 1e6:g} and {high / 1e6:g} MHz, each levelled to {IM3_AMPLITUDE:g} V peak differential at the "
+        "output by the closed-loop gain at its own frequency. The model's figure is the im3 bench's two tones "
+        "through the whole model, with the pair's tanh and the output stages' DC curve, recorded over one period "
+        f"of the tones' common frequency after {IM3_SETTLE * 1e6:g} us. The transistors' figure is the im3 bench "
+        "on the extracted core.",
+        "",
+        "| Corner | IM3 (dBc), model | IM3 (dBc), extracted |",
+        "|---|---|---|",
+    ]
+    for corner, record in records.items():
+        lines.append(f"| {corner} | {_number(record['figures']['im3_dbc'])} | "
+                     f"{_number(record['transistor']['im3_dbc'])} |")
     lines += [
         "",
         "## Parameters",

@@ -1,0 +1,82 @@
+# Tests of the model record
+
+import json
+
+import pytest
+
+from hatba import model_record
+from hatba.model_record import RecordError
+
+
+def figures(**values):
+    known = {
+        "settle_error_pct": 2.5, "t_model_ns": 31.6, "t_transistor_ns": 32.4,
+        "transistor_settled": 1, "model_settled": 1,
+        "dm_crossover_mhz": 33.2, "dm_pm_deg": 74.5, "cm_crossover_mhz": 11.8, "cm_pm_deg": 77.6,
+        "hd3_dbc": -63.5, "hd3_stage_dbc": -103.0, "im3_dbc": -41.7, "noise_nv": 12.0,
+        "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "beta0": 0.355,
+        "beta_pole_mhz": 285.0, "slew_v_per_us": 54.0,
+    }
+    known.update(values)
+    return known
+
+
+def write_corner(out, corner, logs):
+    # lay out a signoff sim folder as the record reads it
+    spec = out / corner / "spec"
+    (spec / "model" / corner).mkdir(parents=True)
+    measured = {"dm_crossover_mhz": 33.2, "dm_pm_deg": 75.7, "cm_crossover_mhz": 11.3, "cm_pm_deg": 78.0,
+                "leaf_noise_nv": 12.1}
+    record = {"corner": corner, "parameters": {}, "figures": figures(), "transistor": measured}
+    (spec / "model" / corner / "model.json").write_text(json.dumps(record))
+    for bench, text in logs.items():
+        (spec / bench / corner).mkdir(parents=True)
+        (spec / bench / corner / "post.log").write_text(text)
+
+
+LOGS = {"hd3": "hd3_dbc = -73.54\n", "im3": "im3_dbc = -47.31\ntone_v = 0.2\n", "noise": "en_nv = 12.05\n"}
+
+
+def test_im3_bench_runs_with_the_model():
+    print("model record: the im3 bench is run beside the model bench")
+    assert "im3" in model_record.BENCHES
+
+
+def test_corner_carries_both_im3_figures(tmp_path):
+    print("model record: a corner's record holds the model's IM3 and the im3 bench's")
+    write_corner(tmp_path, "tt", LOGS)
+    record = model_record.read_corner("tt", tmp_path, "abc123")
+    assert record["figures"]["im3_dbc"] == pytest.approx(-41.7)
+    assert record["transistor"]["im3_dbc"] == pytest.approx(-47.31)
+    assert record["transistor"]["hd3_dbc"] == pytest.approx(-73.54)
+
+
+@pytest.mark.parametrize("log", ["", "im3_dbc = nan\n", "tone_v = 0.2\n"])
+def test_missing_im3_figure_fails(tmp_path, log):
+    print(f"model record: an im3 log of {log!r} fails the corner")
+    write_corner(tmp_path, "tt", dict(LOGS, im3=log))
+    with pytest.raises(RecordError, match="im3_dbc"):
+        model_record.read_corner("tt", tmp_path, "abc123")
+
+
+def test_missing_im3_run_fails(tmp_path):
+    print("model record: a corner without an im3 run fails")
+    write_corner(tmp_path, "tt", {name: text for name, text in LOGS.items() if name != "im3"})
+    with pytest.raises(RecordError, match="im3"):
+        model_record.read_corner("tt", tmp_path, "abc123")
+
+
+def test_record_has_the_im3_table(tmp_path):
+    print("model record: runs/model.md gets the IM3 table, model against extracted at every corner")
+    for corner in ("tt", "ss_hot"):
+        write_corner(tmp_path, corner, LOGS)
+    records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ss_hot")}
+    records["ss_hot"]["figures"]["im3_dbc"] = -38.26
+    text = model_record.markdown(records, "abc123")
+    assert "signoff sim signoff/hatba.toml model hd3 im3 noise --corner CORNER -j 1" in text
+    assert "## IM3 near the band edge" in text
+    assert "18.6 and 19.8 MHz" in text
+    table = text.split("## IM3 near the band edge", 1)[1].split("## ", 1)[0]
+    assert "| Corner | IM3 (dBc), model | IM3 (dBc), extracted |" in table
+    assert "| tt | -41.7 | -47.3 |" in table
+    assert "| ss_hot | -38.3 | -47.3 |" in table

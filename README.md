@@ -105,7 +105,7 @@ The project needs these tools on the machine:
 | `make layout-png` | draws the core and writes doc/img/layout.png |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
 | `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
-| `make model` | runs the model bench with the hd3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
+| `make model` | runs the model bench with the hd3, im3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
 | `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
 | `make datasheet` | regenerates the tables and plots of doc/datasheet.rst from the last sign-off run and the model record |
 | `make agreement` | compares the loop bench's T at 1 kHz with A times beta from the ac bench at every corner of the last sign-off run, within 1 dB |
