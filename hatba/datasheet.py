@@ -61,6 +61,7 @@ LABELS = {
     "settling": "0.1% settling of a 0.8 V step",
     "dc_gain": "Open-loop DC gain",
     "hd3": "HD3 at 0.8 Vppd and 5 MHz",
+    "im3": "IM3 of two tones near 19 MHz, 0.2 V peak each",
     "power": "Supply power",
     "function_typ": "Gain at 1 MHz and 0.8 Vppd, typical",
     "function": "Gain at 1 MHz and 0.8 Vppd",
