@@ -5,8 +5,8 @@
 * 300 uA at ss_cold, gm2 near 4 mS, which lifts the o2 pole to hold the margin at the faster loop
 * W 600 keeps Vdsat near 0.12 V under the follower gate at the 0.9 V peak
 * L 1 for gm/gds near 45, and a Vsg that keeps the stage-1 loads saturated at ff_hot
-xm2p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
-xm2n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xm2p o2p o1p vsw vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xm2n o2n o1n vsw vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 
 * sinks
 * 30 bias units, 300 uA
@@ -27,8 +27,16 @@ xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
 xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 
+* supply switch of the drivers, on while enabled
+* Off while disabled, so that the lvt drivers, whose gates then sit at vdd with 1.98 V across
+* them, leak through a standard-Vt device in series: 1.3 nA in place of 1.43 uA at ff_hot.
+* W 240 at L 0.35 drops 23 mV at ss_cold with both drivers' 630 uA through it;
+* at L 0.15 the drawn fingers' gates did not join into one net.
+* Shared by both drivers, so the differential current does not pass it.
+xhead vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+
 * hold the stage off when disabled
-* o1 at vdd turns the driver off, so the o2 clamp takes only the driver's leakage
+* o1 at vdd and the supply switch turn the driver off, so the o2 clamp takes only the leakage
 * and the followers' gates sit at 0 V. Minimum-size, so no DC current and under 1 fF on each node.
 xoffp o1p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn o1n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -12,6 +12,8 @@ LEVELS = ["cells/hatba_core.spice", "cells/hatba.spice", "benches/surroundings.s
 BENCH = "benches/oppoint.sp"
 # devices below this current are switches and logic, whose vdsat means nothing
 SWITCH_CURRENT = 1e-6
+# supply switches carry bias current in triode by design; their drop is listed, not their vdsat
+SUPPLY_SWITCHES = ("xgain.xhead",)
 KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_\w+)$")
 
 
@@ -165,6 +167,8 @@ def main(argv=None):
         return 1
 
     # list the margins, tightest first, switches apart
+    supply = [row for row in rows if row[0].endswith(SUPPLY_SWITCHES)]
+    rows = [row for row in rows if row not in supply]
     switches = [row for row in rows if row[2] < SWITCH_CURRENT]
     rows = [row for row in rows if row[2] >= SWITCH_CURRENT]
     if not rows:
@@ -176,6 +180,9 @@ def main(argv=None):
     for device, kind, current, vds, vdsat in rows:
         print(f"{device:44s} {kind:16s} {current * 1e6:9.2f} {vds:7.3f} {vdsat:8.3f} "
               f"{(vds - vdsat) * 1e3:10.0f}", file=sys.stderr)
+    for device, kind, current, vds, vdsat in supply:
+        print(f"{device:44s} {kind:16s} supply switch in triode, {current * 1e6:.2f} uA, "
+              f"drop {abs(vds) * 1e3:.1f} mV, not judged", file=sys.stderr)
     for device, kind, current, vds, vdsat in switches:
         print(f"{device:44s} {kind:16s} switch or logic, {current * 1e6:.3f} uA, not judged",
               file=sys.stderr)
