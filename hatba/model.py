@@ -27,9 +27,11 @@ class Ota:
     p2_hz: float           # second pole
     z_hz: float = math.inf  # compensation zero, negative in the right half-plane, inf for none
     slew_v_per_s: float = math.inf  # differential output slew rate, tail current over Cc
+    f0_hz: float = math.inf  # resonant pole pair above the crossover, inf for none
+    q: float = 0.5  # and its quality factor
 
     def __post_init__(self):
-        for name in ("a0", "p1_hz", "p2_hz", "slew_v_per_s"):
+        for name in ("a0", "p1_hz", "p2_hz", "slew_v_per_s", "f0_hz", "q"):
             value = getattr(self, name)
             if not (value > 0):
                 raise ModelError(f"Ota.{name} must be positive, not {value!r}")
@@ -39,11 +41,14 @@ class Ota:
             raise ModelError("a finite zero needs a finite second pole")
 
     def gain(self, freq):
-        # A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2))
+        # A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)(1 + s/(w0 Q) + s^2/w0^2))
         s = _s(freq)
         wz = 2 * math.pi * self.z_hz
         numerator = 1 + s / wz if math.isfinite(wz) else 1 + 0 * s
-        return self.a0 * numerator / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz)))
+        w0 = 2 * math.pi * self.f0_hz
+        third = 1 + s / (w0 * self.q) + (s / w0) ** 2 if math.isfinite(w0) else 1 + 0 * s
+        return self.a0 * numerator / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz))
+                                      * third)
 
 
 # feedback network seen from the OTA's inputs
@@ -183,9 +188,9 @@ class Amplifier:
         return self.stage.hd3_open(amplitude) * referred / abs(1 + self.loop_gain(third))
 
     def transient(self, vin, t_end, t_eval):
-        # States: vx (behind the feedback pole), f (the second pole acting on the pair's drive)
-        # and x (the dominant pole, the output). The pair saturates as a tanh whose largest
-        # rate of x is the slew rate. The second pole and the zero act ahead of the dominant
+        # States: vx (behind the feedback pole), f (the second pole acting on the pair's drive),
+        # g and h (the pole pair, after the zero) and x (the dominant pole, the output).
+        # The pair saturates as a tanh whose largest rate of x is the slew rate. The second pole and the zero act ahead of the dominant
         # pole, because a slewing Miller stage ramps o2 itself and the second stage only
         # shapes how the pair's current changes. The output stages' DC curve takes the place
         # of x in the dominant pole's leak, so it sets the DC gain and leaves the
@@ -193,6 +198,7 @@ class Amplifier:
         ota, fb = self.ota, self.feedback
         w1 = 2 * math.pi * ota.p1_hz
         w2 = 2 * math.pi * ota.p2_hz
+        w0 = 2 * math.pi * ota.f0_hz
         wb = 2 * math.pi * fb.pole_hz
         ratio = ota.p2_hz / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
         v_limit = ota.slew_v_per_s / (ota.a0 * w1)
@@ -204,7 +210,7 @@ class Amplifier:
             return x if self.stage is None else self.stage.needed(x)
 
         def derivative(t, state):
-            vx, f, x = state
+            vx, f, g, h, x = state
             divided = fb.alpha0 * vin(t) - fb.beta0 * x
             drive = saturate(vx if math.isfinite(wb) else divided)
             if math.isfinite(w2):
@@ -212,9 +218,13 @@ class Amplifier:
                 shaped = ratio * drive + (1 - ratio) * f
             else:
                 df, shaped = 0.0, drive
+            if math.isfinite(w0):
+                dg, dh, shaped = h, w0 * w0 * (shaped - g) - w0 / ota.q * h, g
+            else:
+                dg = dh = 0.0
             dvx = wb * (divided - vx) if math.isfinite(wb) else 0.0
             dx = w1 * (ota.a0 * shaped - leak(x))
-            return [dvx, df, dx]
+            return [dvx, df, dg, dh, dx]
 
         # start from the settled state at t = 0
         def residual(x):
@@ -223,15 +233,20 @@ class Amplifier:
         reach = 4 * (abs(fb.alpha0 * vin(0.0)) / fb.beta0 + 1)
         x_start = brentq(residual, -reach, reach, xtol=1e-14)
         vx_start = fb.alpha0 * vin(0.0) - fb.beta0 * x_start
-        start = [vx_start, saturate(vx_start), x_start]
+        start = [vx_start, saturate(vx_start), saturate(vx_start), 0.0, x_start]
 
         # LSODA takes the stiff poles far above the crossover in its stride, so the step
         # needs to follow only the gain-bandwidth product.
         solution = solve_ivp(derivative, (0.0, t_end), start, method="LSODA", t_eval=t_eval,
                              rtol=1e-8, atol=1e-10, max_step=0.25 / (w1 * ota.a0))
         if not solution.success:
+            # LSODA's switch between its methods can fail on the resonant pole pair; Radau is
+            # slower but stiffly stable throughout.
+            solution = solve_ivp(derivative, (0.0, t_end), start, method="Radau", t_eval=t_eval,
+                                 rtol=1e-8, atol=1e-10, max_step=0.25 / (w1 * ota.a0))
+        if not solution.success:
             raise ModelError(f"the transient did not integrate: {solution.message}")
-        return solution.t, solution.y[2]
+        return solution.t, solution.y[4]
 
 
 def crossover(freq, loop):

@@ -34,8 +34,10 @@ IM3_AMPLITUDE = 0.2
 IM3_SETTLE = 0.6e-6
 IM3_STEP = 0.25e-9
 NOISE_FREQUENCY = 1e6
-# fit the loop up to this multiple of the crossover
-FIT_SPAN = 3
+# fit the loop up to this multiple of the crossover, past the resonant pole pair that the
+# in-loop A shows above it (fitted at 170 to 300 MHz on the extracted core), which a fit to
+# 3 crossovers sees only begin
+FIT_SPAN = 5
 
 
 class BenchError(RuntimeError):
@@ -233,18 +235,18 @@ def fit_ota(freq, gain, f_max):
 
 
 def fit_loop(freq, measured, start, f_cross, span):
-    # Refine A(s) and the divider's pole against the in-loop A, the loop gain and the closed
-    # loop together, with the poles held near the crossover, where a lone fit of A trades a
-    # pole for a zero.
+    # Refine A(s), its pole pair and the divider's pole against the in-loop A, the loop gain
+    # and the closed loop together, with the poles held near the crossover, where a lone fit
+    # of A trades a pole for a zero.
     inside = freq <= span * f_cross
     freq = freq[inside]
     gain, loop, closed = (values[inside] for values in measured)
     ota, divider = start.ota, start.feedback
 
     def build(x):
-        a0, p1, p2, pole = np.exp(x[:4])
+        a0, p1, p2, pole, f0, q = np.exp(x[:4].tolist() + list(x[5:7]))
         zero = f_cross / x[4] if x[4] != 0 else math.inf
-        return Amplifier(Ota(a0, p1, p2, zero, ota.slew_v_per_s),
+        return Amplifier(Ota(a0, p1, p2, zero, ota.slew_v_per_s, f0, q),
                          Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole), start.stage)
 
     def residual(x):
@@ -253,10 +255,13 @@ def fit_loop(freq, measured, start, f_cross, span):
                                log_residual(amplifier.loop_gain(freq), loop),
                                log_residual(amplifier.closed_loop(freq), closed)])
 
-    low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0]
-    high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0]
+    low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0,
+           math.log(f_cross), math.log(0.3)]
+    high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0,
+            math.log(30 * f_cross), math.log(5)]
     inverse_zero = f_cross / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
-    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero]
+    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero,
+             math.log(4 * f_cross), 0.0]
     guess = [min(max(value, lower + 1e-9), upper - 1e-9) for value, lower, upper in zip(guess, low, high)]
     result = least_squares(residual, guess, bounds=(low, high))
     if not result.success:
@@ -467,6 +472,8 @@ def analyse(folder, temperature):
         "p1_khz": p1 / 1e3,
         "p2_mhz": p2 / 1e6,
         "z_mhz": z / 1e6,
+        "f0_mhz": ota.f0_hz / 1e6,
+        "q_pair": ota.q,
         "beta0": beta0,
         "beta_pole_mhz": pole / 1e6,
     })

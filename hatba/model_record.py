@@ -156,13 +156,14 @@ def markdown(records, commit):
         "",
         "## Parameters",
         "",
-        "| Corner | A0 (dB) | p1 (kHz) | p2 (MHz) | zero (MHz) | beta0 | divider pole (MHz) | slew (V/us) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | A0 (dB) | p1 (kHz) | p2 (MHz) | zero (MHz) | pole pair f0 (MHz) | Q | beta0 | divider pole (MHz) "
+        "| slew (V/us) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, record in records.items():
         figures = record["figures"]
         cells = [_number(figures[key], 4) for key in
-                 ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "beta0", "beta_pole_mhz", "slew_v_per_us")]
+                 ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz", "slew_v_per_us")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "A negative zero lies in the right half-plane. The slew rate is differential, at the output.", ""]
     return "\n".join(lines)

@@ -244,3 +244,21 @@ def test_input_noise_is_the_hand_sum():
     # interpolate the OTA's density on log axes
     flicker = Noise(300.0, (1e3, 1e5), (80.0, 8.0))
     assert flicker.ota_density(1e4) == pytest.approx(math.sqrt(80.0 * 8.0) * 1e-9, rel=1e-12)
+
+
+def test_pole_pair_gain_and_step():
+    print("model: a pole pair scales A by Q at f0 with 90 deg more lag, and a far pair leaves the step alone after its edge")
+    plain = Ota(a0=2000, p1_hz=50e3, p2_hz=1e9)
+    paired = Ota(a0=2000, p1_hz=50e3, p2_hz=1e9, f0_hz=200e6, q=1.5)
+    ratio = paired.gain(200e6) / plain.gain(200e6)
+    assert abs(ratio) == pytest.approx(1.5, rel=1e-9)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-90, abs=1e-6)
+    far = Ota(a0=2000, p1_hz=50e3, p2_hz=1e9, f0_hz=20e9, q=0.7)
+    times = np.linspace(0, 200e-9, 801)
+    _, base = Amplifier(plain, FEEDBACK).transient(step_source(20e-9), times[-1], times)
+    _, moved = Amplifier(far, FEEDBACK).transient(step_source(20e-9), times[-1], times)
+    # the pair delays the edge by about 1/(w0 Q), 11 ps, so compare once the step has settled
+    after = times > 60e-9
+    assert np.max(np.abs(moved - base)[after]) < 1e-4 * np.max(np.abs(base))
+    with pytest.raises(ModelError):
+        Ota(a0=2000, p1_hz=50e3, p2_hz=1e9, f0_hz=200e6, q=0)

@@ -14,7 +14,7 @@ def figures(**values):
         "transistor_settled": 1, "model_settled": 1,
         "dm_crossover_mhz": 33.2, "dm_pm_deg": 74.5, "cm_crossover_mhz": 11.8, "cm_pm_deg": 77.6,
         "hd3_dbc": -63.5, "hd3_stage_dbc": -103.0, "im3_dbc": -41.7, "noise_nv": 12.0,
-        "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "beta0": 0.355,
+        "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "f0_mhz": 250.0, "q_pair": 1.5, "beta0": 0.355,
         "beta_pole_mhz": 285.0, "slew_v_per_us": 54.0,
     }
     known.update(values)
