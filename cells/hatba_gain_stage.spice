@@ -30,10 +30,12 @@ xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 * supply switch of the drivers, on while enabled
 * Off while disabled, so that the lvt drivers, whose gates then sit at vdd with 1.98 V across
 * them, leak through a standard-Vt device in series: 1.3 nA in place of 1.43 uA at ff_hot.
-* W 240 at L 0.35 drops 23 mV at ss_cold with both drivers' 630 uA through it;
-* at L 0.15 the drawn fingers' gates did not join into one net.
+* W 480 at L 0.35 drops 11 mV at ss_cold with both drivers' 630 uA through it. The drop comes
+* off the drivers' margin at the 0.9 V peak: HD3 at ss_cold is -52.3 dBc with W 240, -54.1 with
+* W 480 and -55.6 with no switch (schematic). At L 0.15 and 0.25 the drawn fingers' gates did
+* not join into one net.
 * Shared by both drivers, so the differential current does not pass it.
-xhead vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xhead vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.35 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
 
 * hold the stage off when disabled
 * o1 at vdd and the supply switch turn the driver off, so the o2 clamp takes only the leakage

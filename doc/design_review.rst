@@ -132,3 +132,68 @@ Review of the layout, model and fault plan
      - minor
      - The datasheet's noise curve comes from the model, tagged model, with the pair's share from a .noise sweep of the schematic leaves from 1 kHz to 100 MHz.
      - ``make datasheet`` (doc/img/noise.png); the model's 1 MHz figure against the noise bench in runs/model.md.
+
+Review of the linearity and crossings plan
+------------------------------------------
+
+With the specification met on the extracted core, the plan's section beyond the specification (linearity at the band edge, margin at the crossings, the whole IP and its views, and gain steps as then planned) was read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, scaled by arithmetic; no simulation was run for the review itself. Gain steps were then taken out of the plan, so findings 24, 26, 28 and 29 have no design answer here: they stand as recorded until gain steps come back. Findings 27, 30 and 32 concern the whole IP's views and characterisation, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - Doubling the OTA's unity-gain frequency at the same Cc would cost the phase margin at ff_hot and ff_cold; at 60 deg the loop gain can grow only about 1.36 times at ff_hot, worth about 7 dB of IM3.
+     - serious
+     - Each lever was measured alone at ss_hot and ff_hot before choosing: Cc cut to the 60 deg limit gave 6.4 dB at ss_hot, a smaller pair (less capacitance on vx) none. The pair's own linear range was widened instead, by twice the current and a resistor in each source leg, with Cc cut from 2.77 to 2.32 pF a side.
+     - runs/im3.md (levers and three attempts); the loop bench at every corner; the im3 row at every corner on the extracted core.
+   * - 24
+     - At gain 1 (as then planned) and ss_cold, outputs released from 0 V could leave the drivers off.
+     - serious
+     - Gain steps are out of the plan; nothing was built for this finding.
+     - The start-up bench's four cases at every corner stay in CI for the one gain that exists.
+   * - 25
+     - Lowering the pair's gm/ID at the same gm puts about 255 uA through each CMFB share, which would take dda_headroom at ss_cold to about 0 mV and move the CM loop.
+     - serious
+     - The pair runs at twice the current with degeneration, the CMFB shares and the DDA scaled to it, the DDA's degeneration kept at l 60 um (its halving cost the CM margin, see the notes), and the fixed share made L 2 and balanced against the DDA's diode.
+     - dda_sweep and loop benches at every corner in CI; make crossings (runs/crossings.md) for the crossings.
+   * - 26
+     - Switches at vx conduct near threshold and would spoil HD3 at other gains.
+     - serious
+     - Gain steps are out of the plan; nothing was built for this finding.
+     - None.
+   * - 27
+     - Once hatba has its own layout, the noise bench's resistor finder would stop on a flat extraction.
+     - serious
+     - Not built yet: hatba has no layout of its own, so the noise bench still reads the core's instance.
+     - The noise bench at every corner on the extracted core, as today.
+   * - 28
+     - At gain 1, vx and the pair's sources sit lower and the tail margin at ss_cold would fall.
+     - minor
+     - Gain steps are out of the plan. The degeneration's 23 mV drop was checked through the headroom row: the tail keeps about 64 mV at ss_cold.
+     - oppoint bench at every corner (headroom row) and at the crossings.
+   * - 29
+     - A switched Cc unit floats while idle and dumps charge into o1 on entry.
+     - minor
+     - Gain steps are out of the plan; nothing was built for this finding.
+     - None.
+   * - 30
+     - An xschem symbol with no schematic expands as an empty subcircuit.
+     - minor
+     - Not built yet: there is no symbol.
+     - None yet.
+   * - 31
+     - A row holding the model's IM3 within 3 dB would rest on two corners.
+     - minor
+     - The model bench prints its IM3 at the im3 bench's two tones at every corner, and ``make model`` records it beside the transistors'; no row is set on it.
+     - ``make model`` (runs/model.md, IM3 table); tests/test_model_bench.py and tests/test_model_record.py.
+   * - 32
+     - The planned characterisation benches would double CI's CPU time.
+     - minor
+     - Only the im3 bench joined CI; its CPU time was measured on the extracted core.
+     - runs/bench_cpu.md.

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hatba.toml"
-BENCHES = ("loop", "ac", "settle", "hd3", "function", "startup", "dda_sweep")
+BENCHES = ("loop", "ac", "settle", "hd3", "im3", "function", "startup", "oppoint", "dda_sweep")
 
 # figures printed beside the rows, with no limit of their own
 DIAGNOSTICS = (
@@ -22,6 +22,7 @@ DIAGNOSTICS = (
     ("loop.t15_mag", "V/V"),
     ("settle.out_cm_v", "V"),
     ("hd3.out_cm_v", "V"),
+    ("im3.tone_v", "V"),
     ("startup.ibias_headroom_mv", "mV"),
     ("dda_sweep.min_native_source_v", "V"),
 )

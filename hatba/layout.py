@@ -56,7 +56,7 @@ PROBED = ("vxp", "vxn", "o1p", "o1n", "o2p", "o2n", "xfb_fbp", "xfb_fbn")
 # units per device, each drawn by the generator once and placed as often
 UNITS = {
     "xin.xm1p": 4, "xin.xm1n": 4, "xin.xmt": 2, "xin.xmcp": 4, "xin.xmcn": 4,
-    "xgain.xm2p": 6, "xgain.xm2n": 6, "xgain.xhead": 2, "xgain.xm3p": 2, "xgain.xm3n": 2,
+    "xgain.xm2p": 6, "xgain.xm2n": 6, "xgain.xhead": 4, "xgain.xm3p": 2, "xgain.xm3n": 2,
     "xfol.xm4p": 2, "xfol.xm4n": 2, "xfol.xm5p": 5, "xfol.xm5n": 5,
     "xcmfb.xload": 2, "xcmfb.xrefload": 2,
 }
@@ -84,7 +84,7 @@ FLOORPLAN = (
     ("pair_b", ["~xin.xm1n", "xin.xm1n", "xin.xm1p", "xin.xm1p", "xin.xm1n", "~xin.xm1n", "xin.xmt",
                 "~xfb.xrip", "xfb.xrip", "xfb.xrin", "xfb.xrfp1", "xfb.xrfn1", "xfb.xrfp2", "xfb.xrfn2",
                 "~xfb.xrip",
-                "xgain.xoffp", "xgain.xoffn", "xgain.xhead", "xgain.xhead",
+                "xgain.xoffp", "xgain.xoffn", "xgain.xhead", "xgain.xhead", "xgain.xhead", "xgain.xhead",
                 "xcmfb.xoff", "xbias.xclampp", "xbias.xinvp", "xbias.xpassp"]),
     ("degeneration", ["xcmfb.xdegp", "xin.xrsp1", "xin.xrsp2", "|", "xin.xrsn1", "xin.xrsn2", "xcmfb.xdegn"]),
 )

@@ -11,4 +11,4 @@ While disabled each lvt driver has its gate pulled to vdd and its drain held at 
 
 Fix
 ---
-A standard-Vt pfet (W 240, L 0.35) now sits between vdd and both drivers' sources, on while enabled and off while disabled (gate on enb). The drivers' leakage then has a standard-Vt device in series, and the current while disabled at ff_hot is 1.3 nA on the schematic. The switch drops 23 mV at ss_cold and 15 mV at ff_hot with 630 uA through it; the operating-point bench lists it as a supply switch in triode with its drop, apart from the devices whose saturation it judges.
+A standard-Vt pfet (L 0.35) now sits between vdd and both drivers' sources, on while enabled and off while disabled (gate on enb). The drivers' leakage then has a standard-Vt device in series, and the current while disabled at ff_hot is 1.3 nA on the schematic. The switch (W 480 after a first W 240, whose 23 mV drop cost 3.4 dB of HD3 at ss_cold) drops 11 mV at ss_cold and 7 mV at ff_hot with 630 uA through it; the operating-point bench lists it as a supply switch in triode with its drop, apart from the devices whose saturation it judges.
