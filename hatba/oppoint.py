@@ -130,6 +130,15 @@ def parse(log):
     return rows
 
 
+def split(rows):
+    # devices judged by their margin, supply switches by their drop, and switches and logic
+    supply = [row for row in rows if row[0].endswith(SUPPLY_SWITCHES)]
+    rest = [row for row in rows if row not in supply]
+    switches = [row for row in rest if row[2] < SWITCH_CURRENT]
+    judged = [row for row in rest if row[2] >= SWITCH_CURRENT]
+    return judged, supply, switches
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hatba.oppoint")
     parser.add_argument("--bench", default=str(ROOT / BENCH))
@@ -167,10 +176,7 @@ def main(argv=None):
         return 1
 
     # list the margins, tightest first, switches apart
-    supply = [row for row in rows if row[0].endswith(SUPPLY_SWITCHES)]
-    rows = [row for row in rows if row not in supply]
-    switches = [row for row in rows if row[2] < SWITCH_CURRENT]
-    rows = [row for row in rows if row[2] >= SWITCH_CURRENT]
+    rows, supply, switches = split(rows)
     if not rows:
         print("oppoint: no device carries bias current", file=sys.stderr)
         return 1

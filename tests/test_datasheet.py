@@ -272,7 +272,7 @@ def test_every_figure_is_tagged(generated):
         assert rows
         for row in rows:
             assert row[column].split(",")[0].split()[0] in datasheet.TAGS, (name, row)
-    for name in ("closed_loop", "loop_gain", "step", "hd3", "noise"):
+    for name in ("closed_loop", "loop_gain", "step", "hd3", "im3", "noise"):
         caption = block(text, name)
         assert any(tag in caption for tag in datasheet.TAGS) and "on revision" in caption, name
         assert (project.out / "img" / f"{name}.png").stat().st_size < datasheet.PNG_LIMIT

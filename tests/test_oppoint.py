@@ -45,3 +45,15 @@ def test_parse_and_garbled_line():
         oppoint.parse("device xdut.xm2 pfet_01v8_lvt -2e-05 0.5\n")
     with pytest.raises(OppointError):
         oppoint.parse("device xdut.xm2 pfet_01v8_lvt -2e-05 0.5 nan?\n")
+
+
+def test_supply_switch_is_listed_apart():
+    print("oppoint: the drivers' supply switch is listed by its drop, a look-alike name is still judged")
+    rows = [("xdut.xcore.xgain.xhead", "pfet_01v8", 6.3e-4, -0.011, -0.48),
+            ("xdut.xcore.xgain.xm2p", "pfet_01v8_lvt", 3.1e-4, -0.36, -0.11),
+            ("xdut.xcore.xgain.xheadroom", "pfet_01v8", 1e-4, -0.2, -0.1),
+            ("xdut.xcore.xgain.xoffp", "pfet_01v8", 1e-12, -1.8, -0.1)]
+    judged, supply, switches = oppoint.split(rows)
+    assert [row[0] for row in supply] == ["xdut.xcore.xgain.xhead"]
+    assert [row[0] for row in judged] == ["xdut.xcore.xgain.xm2p", "xdut.xcore.xgain.xheadroom"]
+    assert [row[0] for row in switches] == ["xdut.xcore.xgain.xoffp"]

@@ -22,41 +22,44 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run of revision cfdf0a3 (`make signoff`, which draws the core and runs `signoff run` on both configurations), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
+The figures below come from the sign-off run of revision 1292b7c (`signoff run` on both configurations, as `make signoff` runs them, after `make draw`), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Differential loop phase margin | 50 deg or more | 68.0 deg | ff_hot | 68.0 to 84.7 | extracted |
-| Common-mode loop phase margin | 45 deg or more | 71.1 deg | ff_hot | 71.1 to 85.2 | extracted |
-| Closed-loop -3 dB bandwidth | 25 MHz or more | 34.4 MHz | ss_hot | 34.4 to 78.7 | extracted |
-| 0.1% settling of a 0.8 V step | 60 ns or less | 44.2 ns | ss_hot | 22.6 to 44.2 | extracted |
-| Open-loop DC gain | 60 dB or more | 65.9 dB | ff_hot | 65.9 to 68.4 | extracted |
-| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -57.1 dBc | ss_cold | -61.9 to -57.1 | extracted |
-| Supply power | 4.7 mW or less | 2.86 mW | tt | | extracted |
+| Differential loop phase margin | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
+| Common-mode loop phase margin | 45 deg or more | 59.5 deg | ff_hot | 59.5 to 82.3 | extracted |
+| Closed-loop -3 dB bandwidth | 25 MHz or more | 51.3 MHz | ss_hot | 51.3 to 177.0 | extracted |
+| 0.1% settling of a 0.8 V step | 60 ns or less | 32.5 ns | ss_hot | 13.8 to 32.5 | extracted |
+| Open-loop DC gain | 60 dB or more | 64.1 dB | ff_hot | 64.1 to 67.0 | extracted |
+| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -54.3 dBc | ss_cold | -56.7 to -54.3 | extracted |
+| Supply power | 4.7 mW or less | 3.71 mW | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | 1.995 to 1.997 | extracted |
-| Start-up time | 1000 ns or less | 547 ns | ss_cold | 384 to 547 | extracted |
-| Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.67 to 14.2 | extracted, .noise estimate |
-| Input offset sigma (stretch) | 3 mV or less | 1.24 mV | tt, 30 samples | | extracted |
-| Model settling agreement | 15% or less | 8.86% | ss_cold | 1.94 to 8.86 | model against extracted |
-| Core area | | 22,795 um2 (154.8 by 147.3 um) | | | layout |
+| Start-up time | 1000 ns or less | 494 ns | ss_cold | 383 to 494 | extracted |
+| Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.72 to 14.2 | extracted, .noise estimate |
+| Input offset sigma (stretch) | 3 mV or less | 1.89 mV | tt, 30 samples | | extracted |
+| Model settling agreement | 15% or less | 11.5% | ff_hot | 0.32 to 11.5 | model against extracted |
+| Core area | | 26,144 um2 (174.4 by 149.9 um) | | | layout |
 | DRC, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
 | LVS against cells/hatba_core.spice | match | matched | | | layout |
-| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 68.0 deg | ff_hot | 68.0 to 84.7 | extracted |
+| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
 
-Five rows of the project's own hold the cases that were found on the plan:
+Six rows of the project's own hold the cases that were found on the plan and the linearity near the band edge:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Least vds - vdsat of every biased device | 50 mV or more | 120 mV | ss_cold | schematic leaves |
-| Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 85.5 mV | ss_cold | DC sweep of the schematic blocks |
-| Settled output distance from vocm after start-up | 20 mV or less | 5.2 mV | ff_cold | extracted |
-| Supply current with en low | 1.2 uA or less | 0.963 uA | ff_hot | extracted |
-| Differential phase margin predicted by the model | 50 deg or more | 66.6 deg | ff_hot | model |
+| IM3 of two tones at 18.6 and 19.8 MHz, 0.2 V peak each at the output | -45 dBc or less | -47.8 dBc | ss_hot | extracted |
+| Least vds - vdsat of every biased device | 50 mV or more | 63.6 mV | ss_cold | schematic leaves |
+| Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 83.4 mV | ss_cold | DC sweep of the schematic blocks |
+| Settled output distance from vocm after start-up | 20 mV or less | 16.0 mV | ss_cold | extracted |
+| Supply current with en low | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
+| Differential phase margin predicted by the model | 50 deg or more | 61.7 deg | ff_hot | model |
+
+IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.8 to -57.5 dBc over the corners, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA.
 
 The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
 
-The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` on revision cfdf0a3 records the model beside the transistors at every corner in runs/model.md: crossovers within 1.3 MHz and phase margins within 1.7 degrees of the Tian probes, HD3 within 4.3 dB of the hd3 bench at the slow corners, and noise within 0.1 nV/rtHz of the noise bench. The model's 20 MHz multitone record (`make sndr`, seed 1, ss_hot) gives an SNDR of 43.2 dB, set by third-order products of the input pair's tanh at the 0.8 Vppd peak (runs/sndr.md, model).
+The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` records the model beside the transistors at every corner in runs/model.md, with its IM3 at the im3 bench's two tones, and its 20 MHz multitone record (`make sndr`, ss_hot) is in runs/sndr.md; both name their revision and figures.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 

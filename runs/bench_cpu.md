@@ -16,5 +16,6 @@ Each bench was run alone at each corner with `/usr/bin/time signoff sim signoff/
 | power | 11.3 | 11.1 | 10.0 | 10.6 | 9.4 | 52.4 |
 | settle | 26.1 | 26.3 | 25.4 | 25.3 | 23.9 | 127.1 |
 | startup | 71.6 | 77.1 | 76.7 | 76.9 | 76.1 | 378.4 |
+| im3 | 41.4 | 42.8 | 42.1 | 38.4 | 39.8 | 204.5 |
 
-All 60 runs took 1117 s of CPU time, against 200 s for the eleven benches of the first cut on the schematic. The longest single run is the start-up bench, four copies of the whole circuit for 3 us, at about 77 s. The four copies of the extracted core weigh most, which is why the planted faults aim at the loop, hd3 and lvs checks.
+The im3 row was measured later in the same way, on revision 405c5bd (the degenerated input pair, extracted). All 60 runs of the other benches took 1117 s of CPU time, against 200 s for the eleven benches of the first cut on the schematic. The longest single run is the start-up bench, four copies of the whole circuit for 3 us, at about 77 s. The four copies of the extracted core weigh most, which is why the planted faults aim at the loop, hd3 and lvs checks.
