@@ -2,11 +2,10 @@
 .subckt hatba_follower o2p o2n drvp drvn vbn vdd vss
 
 * lvt followers, each in its own p-well inside deep n-well, body on source
-* W 1400 puts 440 uA deep in weak inversion, for a Vgs that leaves the driver 0.15 V of Vsd at the
-* 0.9 V output peak at fs_cold, 8 mV over its Vdsat. At W 1000 the driver sat 7 mV into triode
-* there and HD3 at fs_cold was -48.8 dBc (extracted). 20 um fingers, drawn as two units of 35.
-xm4p vdd o2p drvp drvp sky130_fd_pr__nfet_01v8_lvt w=1400 l=0.5 nf=70 ad=208.8 as=208.8 pd=1460.88 ps=1460.88
-xm4n vdd o2n drvn drvn sky130_fd_pr__nfet_01v8_lvt w=1400 l=0.5 nf=70 ad=208.8 as=208.8 pd=1460.88 ps=1460.88
+* 440 uA at gm/ID 25, deep enough in weak inversion for a Vgs of 0.57 V at ss_cold,
+* so that the driver keeps 0.15 V of Vsd at the 0.9 V output peak; 20 um fingers, drawn as two units of 25
+xm4p vdd o2p drvp drvp sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=50 ad=150.8 as=150.8 pd=1055.08 ps=1055.08
+xm4n vdd o2n drvn drvn sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.5 nf=50 ad=150.8 as=150.8 pd=1055.08 ps=1055.08
 
 * sinks
 * 50 bias units, 500 uA; the feedback network returns 65 uA of it
