@@ -63,7 +63,7 @@ The model bench lists the schematic leaf blocks beside the extracted core, becau
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
-`make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted core of revision 1292b7c. Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work). The worst HD3 of the other crossings is -55.3 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
+`make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted core of revision 1292b7c. Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work), where the driver sits 7 mV into triode at the 0.9 V peak; runs/hd3_fs_cold.md records the cause and the attempts, of which the one taken to the extracted core (wider followers) failed the model settling row and was reverted. The worst HD3 of the other crossings is -55.3 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
 
 The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner, against the check's 1 dB (`make agreement` after the same sign-off run).
 
