@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr datasheet crossings clean
+.PHONY: all setup tables size bench oppoint dda draw lef layout layout-png signoff test agreement model sndr datasheet crossings clean
 
 all: signoff
 
@@ -40,21 +40,28 @@ oppoint:
 dda:
 	for corner in ss_cold ff_hot; do signoff sim $(CONFIG) dda_sweep --corner $$corner --out build/dda/$$corner || exit 1; done
 
-# the core's GDS, drawn by the kit's generators and one script
+# the core's and the whole IP's GDS, drawn by the kit's generators and one script
 draw:
 	$(PYTHON) -m hatba.layout
 
+# the whole IP's LEF abstract, written by Magic from its GDS, and its committed copy
+build/lef/hatba.lef: draw
+	$(PYTHON) -m hatba.lef
+
+lef: build/lef/hatba.lef
+	cp build/lef/hatba.lef lef/hatba.lef
+
 # the drawn core matched to its schematic and extracted
 layout: draw
-	signoff extract $(CORE_CONFIG) hatba_core
+	signoff extract $(CORE_CONFIG) hatba_core hatba
 
-# the small picture of the drawn core in doc/img/ (KLayout's Python module)
+# the small picture of the drawn IP in doc/img/ (KLayout's Python module)
 PYTHON_EXE ?= python3
 layout-png: draw
-	$(PYTHON_EXE) -m hatba.layout_png build/layout/hatba_core.gds doc/img/layout.png --size 700
+	$(PYTHON_EXE) -m hatba.layout_png build/layout/hatba.gds doc/img/layout.png --size 700
 
 # sign-off of every row, every corner, on the extracted core
-signoff: draw
+signoff: draw build/lef/hatba.lef
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 

@@ -1,5 +1,4 @@
 * HATBA closed-loop response and open-loop gain
-.include cells/hatba.spice
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
@@ -8,12 +7,14 @@ vmixp mixp 0 dc 0.9 ac 0.5
 vmixn mixn 0 dc 0.9 ac 0.5 180
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+* the core with its straps, as hatba joins them, so that vx is a node of the core itself
+* in the schematic and in the core's extraction alike
+xdut inp inn outp outn outp outn vocm ibias en vdd 0 hatba_core
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.vxp) v(xdut.xcore.vxn) v(mixp) v(mixn)
+save v(outp) v(outn) v(xdut.vxp) v(xdut.vxn) v(mixp) v(mixn)
 ac dec 50 1e3 1e9
 
 * closed loop from the mixer's open-circuit voltage
@@ -25,14 +26,14 @@ let bw_mhz = closed_edge/1e6
 echo "bw_mhz = $&bw_mhz"
 
 * open loop from the OTA's own input, inside the loop
-let open = db(v(outp,outn)/v(xdut.xcore.vxp,xdut.xcore.vxn))
+let open = db(v(outp,outn)/v(xdut.vxp,xdut.vxn))
 meas ac open_1k find open at=1e3
 let dc_gain_db = open_1k
 echo "dc_gain_db = $&dc_gain_db"
 
 * write both responses for the datasheet's plot
 let closed_loop = v(outp,outn)/v(mixp,mixn)
-let open_loop = v(outp,outn)/v(xdut.xcore.vxp,xdut.xcore.vxn)
+let open_loop = v(outp,outn)/v(xdut.vxp,xdut.vxn)
 wrdata ac.dat closed_loop open_loop
 .endc
 .end

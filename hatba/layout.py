@@ -96,6 +96,14 @@ PORT_SIDES = {"inp": "left", "inn": "left", "vocm": "left", "ibias": "left", "en
               "outp": "right", "outn": "right", "drvp": "right", "drvn": "right",
               "vdd": "left", "vss": "left"}
 
+# Whole IP: the core, its follower straps and edge pins
+WHOLE = "hatba"
+LEFT_PINS = ("inp", "inn", "vocm", "ibias", "en")
+RIGHT_PINS = ("outp", "outn")
+STRAPS = (("drvp", "outp"), ("drvn", "outn"))
+EDGE_STRAP = 4.0
+PIN_STEP = 1.2
+
 
 class LayoutError(RuntimeError):
     pass
@@ -997,6 +1005,107 @@ class Layout:
         say(f"wrote {path}, {x1 - x0:.1f} um by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2")
 
 
+# Whole IP
+
+class Whole:
+    def __init__(self, core):
+        self.core = core
+        self.cell = gdstk.Cell(WHOLE)
+        self.shift = (0.0, 0.0)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        dx, dy = self.shift
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1) + dx), snap(min(y0, y1) + dy)),
+                                      (snap(max(x0, x1) + dx), snap(max(y0, y1) + dy)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def label(self, text, layer, x, y):
+        dx, dy = self.shift
+        self.cell.add(gdstk.Label(text, (snap(x + dx), snap(y + dy)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def via3(self, x, y):
+        # met3 and met4 pads around one via, wide enough for both enclosures
+        self.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(M3, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+        self.rect(M4, x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+
+    def shapes(self, net):
+        found = self.core.track_shapes.get(net)
+        if not found:
+            raise LayoutError(f"the core has no met4 track of {net} to bring out")
+        return found
+
+    def track(self, net, side):
+        # the track whose end is nearest that edge
+        if side == "left":
+            return min(self.shapes(net), key=lambda s: s[0])
+        return max(self.shapes(net), key=lambda s: s[2])
+
+    def draw(self):
+        (x0, y0), (x1, y1) = self.core.top.bounding_box()
+        left_inner = x0 - 2.0 - PIN_STEP * len(LEFT_PINS)
+        right_inner = x1 + 2.0 + PIN_STEP * (len(STRAPS) + len(RIGHT_PINS))
+        edge_left, edge_right = left_inner - EDGE_STRAP - 1.0, right_inner + EDGE_STRAP + 1.0
+        edge_bottom, edge_top = y0 - 1.0, y1 + 1.0
+
+        # the lower-left corner at the origin
+        self.shift = (snap(-edge_left), snap(-edge_bottom))
+        self.cell.add(gdstk.Reference(self.core.top, self.shift))
+
+        # vdd along the left edge, vss along the right, each joined by every core track of its net
+        self.rect(M4, edge_left, edge_bottom, edge_left + EDGE_STRAP, edge_top)
+        self.rect(M4, edge_right - EDGE_STRAP, edge_bottom, edge_right, edge_top)
+        for x_start, y, x_end in self.shapes("vdd"):
+            self.rect(M4, edge_left + 1.0, y - TRACK / 2, x_start + 0.3, y + TRACK / 2)
+        for x_start, y, x_end in self.shapes("vss"):
+            self.rect(M4, x_end - 0.3, y - TRACK / 2, edge_right - 1.0, y + TRACK / 2)
+        self.label("vdd", M4, edge_left + EDGE_STRAP / 2, (y0 + y1) / 2)
+        self.label("vss", M4, edge_right - EDGE_STRAP / 2, (y0 + y1) / 2)
+
+        # input pins: met4 out of the core, met3 under the vdd strap to the edge
+        for index, net in enumerate(LEFT_PINS):
+            x_start, y, _ = self.track(net, "left")
+            turn = x0 - 2.0 - PIN_STEP * index
+            self.rect(M4, turn - 0.2, y - TRACK / 2, x_start + 0.3, y + TRACK / 2)
+            self.via3(turn, y)
+            self.rect(M3, edge_left, y - TRACK / 2, turn, y + TRACK / 2)
+            self.label(net, M3, edge_left + 0.2, y)
+
+        # follower straps: drv track down or up a met3 column to the output's track
+        for index, (driver, output) in enumerate(STRAPS):
+            column = x1 + 2.0 + PIN_STEP * index
+            _, y_driver, x_driver = self.track(driver, "right")
+            _, y_output, x_output = self.track(output, "right")
+            self.rect(M4, x_driver - 0.3, y_driver - TRACK / 2, column + 0.2, y_driver + TRACK / 2)
+            self.via3(column, y_driver)
+            self.via3(column, y_output)
+            self.rect(M3, column - 0.2, y_driver, column + 0.2, y_output)
+
+        # output pins: met4 across the strap columns, met3 under the vss strap to the edge
+        for index, net in enumerate(RIGHT_PINS):
+            _, y, x_end = self.track(net, "right")
+            turn = x1 + 2.0 + PIN_STEP * (len(STRAPS) + index)
+            self.rect(M4, x_end - 0.3, y - TRACK / 2, turn + 0.2, y + TRACK / 2)
+            self.via3(turn, y)
+            self.rect(M3, turn, y - TRACK / 2, edge_right, y + TRACK / 2)
+            self.label(net, M3, edge_right - 0.2, y)
+        # repeat the core's probe labels at the top level, so that a flat extraction keeps their names
+        for label in self.core.top.labels:
+            if label.text in PROBED:
+                self.label(f"xcore_{label.text}", M4, *label.origin)
+        self.size = (edge_right - edge_left, edge_top - edge_bottom)
+
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        for cell in self.core.library.cells:
+            library.add(cell)
+        library.add(self.cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(str(path))
+        width, height = self.size
+        say(f"wrote {path}, {width:.1f} um by {height:.1f} um, {width * height / 1e6:.4f} mm2")
+
+
 def build(cells_folder, out, work):
     say(f"reading the netlists in {cells_folder}")
     devices = flatten(read_subckts(cells_folder))
@@ -1013,11 +1122,15 @@ def build(cells_folder, out, work):
     layout.place()
     layout.draw()
     layout.write(out)
+    say(f"drawing {WHOLE} around the core")
+    whole = Whole(layout)
+    whole.draw()
+    whole.write(out.parent / f"{WHOLE}.gds")
     return layout
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the HATBA core with the kit's Magic device generators")
+    parser = argparse.ArgumentParser(description="Draw the HATBA core and the whole IP with the kit's Magic device generators")
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--out", default=str(ROOT / "build" / "layout" / f"{TOP}.gds"))
     args = parser.parse_args(argv)

@@ -15,7 +15,7 @@ LAYERS = (
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a PNG of the drawn HATBA core")
+    parser = argparse.ArgumentParser(description="Write a PNG of a drawn HATBA cell")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--size", type=int, default=800)

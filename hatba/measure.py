@@ -279,11 +279,13 @@ def _core_paths(subcircuits, instances, core, prefix=()):
             yield from _core_paths(subcircuits, subcircuits[instance.cell].instances, core, path)
 
 
-def core_resistors(subcircuits, top, core="hatba_core"):
+def core_resistors(subcircuits, top, core="hatba_core", whole="hatba", instance="xcore"):
     # Name every net at the core level as the extracted netlist does, where a net n inside
     # instance x1 becomes x1_n, so that one list of nets serves both netlists.
     if core not in subcircuits:
-        raise MeasureError(f"the netlist defines no {core}")
+        if whole not in subcircuits:
+            raise MeasureError(f"the netlist defines neither {core} nor {whole}")
+        return _whole_resistors(subcircuits, top, whole, instance, core)
     paths = list(_core_paths(subcircuits, top, core))
     if len(paths) != 1:
         raise MeasureError(f"the circuit holds {len(paths)} instances of {core}, not one")
@@ -305,6 +307,29 @@ def core_resistors(subcircuits, top, core="hatba_core"):
                 inner = {port: nets[k] for k, port in enumerate(ports)}
                 stack.append((instance.cell, f"{path}.{instance.name}", inner,
                               f"{prefix}{instance.name}_"))
+    return sorted(resistors)
+
+
+def _whole_resistors(subcircuits, top, whole, instance, core):
+    # A flat extraction of the whole IP names the core's inner nets xcore_n and its ports by
+    # the IP's own, so strip the prefix to reach the core's names.
+    paths = list(_core_paths(subcircuits, top, whole))
+    if len(paths) != 1:
+        raise MeasureError(f"the circuit holds {len(paths)} instances of {whole}, not one")
+    prefix = instance + "_"
+    resistors = []
+    for item in subcircuits[whole].instances:
+        if item.cell == core:
+            raise MeasureError(f"{item.where}: {whole} places {core}, but the netlist defines no {core}")
+        if item.cell in subcircuits:
+            raise MeasureError(f"{item.where}: {whole} holds the subcircuit {item.cell}, "
+                               f"so it is not a flat extraction")
+        if not _is_poly_resistor(item.cell):
+            continue
+        if len(item.nets) != 3:
+            raise MeasureError(f"{item.where}: {item.name} has {len(item.nets)} nets, a poly resistor has 3")
+        ends = tuple(net[len(prefix):] if net.startswith(prefix) else net for net in item.nets[:2])
+        resistors.append(Resistor(f"{paths[0]}.{item.name}", ends))
     return sorted(resistors)
 
 

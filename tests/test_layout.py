@@ -85,3 +85,22 @@ def test_nfet_body_off_vss_outside_a_well_is_refused(tmp_path):
     edit = ("hatba_gain_stage.spice", r"^(xm3p o2p vbn vss) vss ", r"\1 o2p ")
     with pytest.raises(layout.LayoutError, match="needs an isolated well"):
         draw(tmp_path, copy_cells(tmp_path, edit))
+
+
+# whole IP
+
+def test_whole_ip_has_edge_pins(tmp_path):
+    print("layout: hatba sits at the origin, with every port of cells/hatba.spice labelled on its edge")
+    draw(tmp_path, copy_cells(tmp_path))
+    library = gdstk.read_gds(str(tmp_path / "layout" / "hatba.gds"))
+    whole = next(cell for cell in library.cells if cell.name == layout.WHOLE)
+    (x0, y0), (x1, y1) = whole.bounding_box()
+    assert (x0, y0) == pytest.approx((0, 0), abs=1e-3)
+    labels = {label.text: label.origin for label in whole.labels}
+    for port in layout.LEFT_PINS:
+        assert labels[port][0] == pytest.approx(0.2, abs=1e-3), port
+    for port in layout.RIGHT_PINS:
+        assert labels[port][0] == pytest.approx(x1 - 0.2, abs=1e-3), port
+    assert {"vdd", "vss"} <= set(labels)
+    assert "xcore_vxp" in labels and "vxp" not in labels
+    assert [ref.cell.name for ref in whole.references] == [layout.TOP]

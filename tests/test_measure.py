@@ -713,9 +713,7 @@ RUN_DECK = """\
 * run at tt, 1.8 V, 27 C
 .include {kit}
 .include cells.spice
-.subckt hatba inp inn outp outn vocm ibias en vdd vss
-xcore inp inn outp outn outp outn vocm ibias en vdd vss hatba_core
-.ends hatba
+{whole}
 {core}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
 xdut inp inn outp outn vocm ibias en vdd 0 hatba
@@ -727,7 +725,21 @@ wrdata noise.dat all
 """
 
 
-def run_folder(tmp_path, flat):
+WHOLE = """\
+.subckt hatba inp inn outp outn vocm ibias en vdd vss
+xcore inp inn outp outn outp outn vocm ibias en vdd vss hatba_core
+.ends hatba"""
+WHOLE_FEEDBACK = {
+    "xdut.x0": ("vxp", "inp"),
+    "xdut.x12": ("xfb_fbn", "outp"),
+    "xdut.x2": ("xfb_fbp", "vxp"),
+    "xdut.x4": ("outn", "xfb_fbp"),
+    "xdut.x5": ("inn", "vxn"),
+    "xdut.x9": ("vxn", "xfb_fbn"),
+}
+
+
+def run_folder(tmp_path, flat, whole=False):
     # Lay out a run folder as signoff does, with the leaf cells in cells.spice. A kit file
     # outside the folder redefines the core, so reading it would fail the test.
     folder = tmp_path / "run"
@@ -736,7 +748,10 @@ def run_folder(tmp_path, flat):
     kit.write_text(".subckt hatba_core a b\n.ends\n")
     leaves = ["hatba_bias", "hatba_input_pair", "hatba_gain_stage", "hatba_follower", "hatba_cmfb",
               "hatba_feedback"]
-    if flat:
+    if whole:
+        cells = (CASES / "hatba_flat.spice").read_text()
+        core = ""
+    elif flat:
         cells = (CASES / "hatba_core_flat.spice").read_text()
         core = ""
     else:
@@ -745,7 +760,7 @@ def run_folder(tmp_path, flat):
     cells += "\n" + (ROOT / "benches" / "surroundings.spice").read_text()
     (folder / "cells.spice").write_text(cells)
     deck = folder / "run.sp"
-    deck.write_text(RUN_DECK.format(kit=kit, core=core))
+    deck.write_text(RUN_DECK.format(kit=kit, core=core, whole="" if whole else WHOLE))
     return deck
 
 
@@ -774,6 +789,27 @@ def test_feedback_resistors_flat(tmp_path):
     print("noise finder: the flat extracted core, renumbered, with a continuation and a dummy")
     deck = run_folder(tmp_path, flat=True)
     assert found_feedback(deck) == FLAT_FEEDBACK
+
+
+def test_feedback_resistors_whole_flat(tmp_path):
+    print("noise finder: the flat extraction of the whole IP, inner nets as xcore_vxp")
+    deck = run_folder(tmp_path, flat=True, whole=True)
+    assert found_feedback(deck) == WHOLE_FEEDBACK
+
+    print("noise finder: a whole IP that still holds a subcircuit is not taken for flat")
+    cells = deck.parent / "cells.spice"
+    cells.write_text(cells.read_text().replace(".ends", "xextra a b hatba_surroundings\n.ends", 1))
+    with pytest.raises(measure.MeasureError, match="not a flat extraction"):
+        found_feedback(deck)
+
+
+def test_feedback_resistors_neither(tmp_path):
+    print("noise finder: a netlist with neither the core nor the whole IP fails")
+    deck = run_folder(tmp_path, flat=True, whole=True)
+    cells = deck.parent / "cells.spice"
+    cells.write_text(cells.read_text().replace(".subckt hatba ", ".subckt other "))
+    with pytest.raises(measure.MeasureError, match="neither"):
+        found_feedback(deck)
 
 
 def test_feedback_resistors_reject(tmp_path):
