@@ -90,6 +90,7 @@ The project needs these tools on the machine:
 | ngspice 45 | every bench |
 | Magic | draws the core with the kit's device generators, DRC and extraction (run by `signoff`) |
 | netgen | LVS (run by `signoff`) |
+| xschem | netlists the symbol of the whole IP in its test |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | measurements, tables, sizing, the behavioural model and its fits, plots, the layout script's assembly of the generated cells, and tests (`make setup` installs the packages) |
 | KLayout's Python module, from $PYTHON_EXE | the picture of the layout (`make layout-png`) |
 | the SKY130 PDK under $PDK_ROOT | device models, the Magic technology and the KLayout DRC deck |
@@ -124,5 +125,6 @@ The project needs these tools on the machine:
 | hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record and the datasheet generator |
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
+| xschem/ | the xschem symbol of hatba, which includes cells/hatba.spice |
 | doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
 | runs/ | recorded results of runs that CI does not make |
