@@ -300,28 +300,31 @@ def read_core(core):
     report = read_json(Path(core) / "report.json")
     figures = report.get("figures", {})
     checks = report.get("checks", {})
-    area = figures.get("hatba_core.area_um2")
-    if not finite(area):
-        raise DatasheetError(f"{core}/report.json: no figure hatba_core.area_um2")
     margin = figures.get("spec.dm_phase_margin")
     if not finite(margin):
         raise DatasheetError(f"{core}/report.json: no figure spec.dm_phase_margin")
     results = {}
-    for name in ("drc", "lvs"):
+    for name in ("drc", "lvs", "lef"):
         check = checks.get(name)
         if not isinstance(check, dict) or not check.get("items"):
             raise DatasheetError(f"{core}/report.json: no {name} check")
         results[name] = (check["status"], "; ".join(item["text"] for item in check["items"]))
 
-    # measure the drawn cell
-    gds = Path(core) / "cells" / "hatba_core" / "flat.gds"
-    if not gds.is_file():
-        raise DatasheetError(f"{gds}: no such file")
-    cells = gdstk.read_gds(str(gds)).top_level()
-    if len(cells) != 1:
-        raise DatasheetError(f"{gds}: {len(cells)} top cells, not one")
-    (left, bottom), (right, top) = cells[0].bounding_box()
-    return area, (right - left, top - bottom), margin, results
+    # measure each drawn cell
+    sizes = {}
+    for cell in ("hatba_core", "hatba"):
+        area = figures.get(f"{cell}.area_um2")
+        if not finite(area):
+            raise DatasheetError(f"{core}/report.json: no figure {cell}.area_um2")
+        gds = Path(core) / "cells" / cell / "flat.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"{gds}: no such file")
+        cells = gdstk.read_gds(str(gds)).top_level()
+        if len(cells) != 1:
+            raise DatasheetError(f"{gds}: {len(cells)} top cells, not one")
+        (left, bottom), (right, top) = cells[0].bounding_box()
+        sizes[cell] = (area, (right - left, top - bottom))
+    return sizes, margin, results
 
 
 # Figures
@@ -459,12 +462,18 @@ def model_block(models, rows_by_name, corners, model_run, signoff_run):
 
 
 def layout_block(core, run):
-    area, (width, height), margin, checks = core
-    rows = [
-        ["Core area", f"{area:,.0f} um2", "extracted"],
-        ["Core size", f"{width:.1f} by {height:.1f} um", "extracted"],
-        ["DRC", f"{checks['drc'][0]}, {checks['drc'][1]}", "extracted"],
-        ["LVS against cells/hatba_core.spice", f"{checks['lvs'][0]}, {checks['lvs'][1]}", "extracted"],
+    sizes, margin, checks = core
+    rows = []
+    for cell, what in (("hatba_core", "Core"), ("hatba", "Whole IP")):
+        area, (width, height) = sizes[cell]
+        rows += [[f"{what} area ({cell})", f"{area:,.0f} um2", "extracted"],
+                 [f"{what} size ({cell})", f"{width:.1f} by {height:.1f} um", "extracted"]]
+    rows += [
+        ["DRC of both cells", f"{checks['drc'][0]}, {checks['drc'][1]}", "extracted"],
+        ["LVS against cells/hatba_core.spice and cells/hatba.spice", f"{checks['lvs'][0]}, {checks['lvs'][1]}",
+         "extracted"],
+        ["LEF abstract lef/hatba.lef against the drawn hatba", f"{checks['lef'][0]}, {checks['lef'][1]}",
+         "extracted"],
         ["Differential loop phase margin of the core, worst corner", f"{number(margin)} deg", "extracted"],
     ]
     table = list_table(["Item", "Result", "Source"], rows, (45, 40, 15))
@@ -759,7 +768,9 @@ def _generate(signoff, core, model, spec, datasheet, images, ac, revision, root)
         "figures": figures_block(rows, corners, signoff_run),
         "model": model_block(models, by_name, corners, model_run, signoff_run),
         "layout": layout_block(core_figures, core_run) + "\n\n"
-                  + figure_directive("layout", "hatba_core layout", "The drawn core, hatba_core."),
+                  + figure_directive("layout", "hatba layout",
+                                           "The whole IP, hatba: the drawn core, its follower straps, "
+                                           "the edge pins and the met4 supply straps."),
         "pending": pending_block(read_pending(root / "signoff" / "pending")),
     }
 

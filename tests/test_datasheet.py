@@ -92,14 +92,16 @@ class Project:
             self.write_ac(corner)
 
         # write the core run
-        (self.core / "cells" / "hatba_core").mkdir(parents=True)
-        library = gdstk.Library()
-        library.new_cell("flat").add(gdstk.rectangle((-5, 0), (145, 120)))
-        library.write_gds(str(self.core / "cells" / "hatba_core" / "flat.gds"))
+        for cell, box in (("hatba_core", ((-5, 0), (145, 120))), ("hatba", ((0, 0), (170, 122)))):
+            (self.core / "cells" / cell).mkdir(parents=True)
+            library = gdstk.Library()
+            library.new_cell("flat").add(gdstk.rectangle(*box))
+            library.write_gds(str(self.core / "cells" / cell / "flat.gds"))
         checks = {name: {"status": "pass", "items": [{"name": "hatba_core", "status": "pass", "text": text}]}
-                  for name, text in (("drc", "no violation"), ("lvs", "53 devices and 11 ports match"))}
+                  for name, text in (("drc", "no violation"), ("lvs", "53 devices and 11 ports match"),
+                                     ("lef", "size, pins and cover agree"))}
         (self.core / "report.json").write_text(json.dumps({
-            "figures": {"hatba_core.area_um2": 18000.0, "spec.dm_phase_margin": 68.04},
+            "figures": {"hatba_core.area_um2": 18000.0, "hatba.area_um2": 20740.0, "spec.dm_phase_margin": 68.04},
             "checks": checks, "inputs": inputs}))
 
         # write the model runs and the datasheet
@@ -309,7 +311,8 @@ def test_without_model_every_model_cell_reads_not_run(tmp_path):
     "signoff/hatba/spec/values.csv", "signoff/hatba/spec/table.md", "signoff/hatba/report.json",
     "signoff/hatba/spec/settle/tt/settle.dat", "signoff/hatba/spec/loop/ff_hot/loop_i.dat",
     "signoff/hatba/spec/ac/ss_hot/ac.dat", "signoff/hatba/spec/noise/tt/cells.spice",
-    "signoff/hatba_core/cells/hatba_core/flat.gds", "model/ss_cold.json", "doc/img/layout.png"])
+    "signoff/hatba_core/cells/hatba_core/flat.gds", "signoff/hatba_core/cells/hatba/flat.gds",
+    "model/ss_cold.json", "doc/img/layout.png"])
 def test_missing_input_fails(tmp_path, missing, capsys):
     print(f"datasheet: without {missing} the generator fails and writes nothing")
     project = Project(tmp_path)

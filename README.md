@@ -69,7 +69,7 @@ The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistance and capacitance) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low resistance and capacitance). signoff/pending lists every figure and part that is not met or not built yet, and CI prints it.
 
-![hatba_core layout](doc/img/layout.png)
+![hatba layout](doc/img/layout.png)
 
 ## Setting up and running
 
@@ -88,7 +88,7 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every bench |
-| Magic | draws the core with the kit's device generators, DRC and extraction (run by `signoff`) |
+| Magic | draws the core with the kit's device generators, writes the whole IP's LEF abstract (`make lef`), DRC and extraction (run by `signoff`) |
 | netgen | LVS (run by `signoff`) |
 | xschem | netlists the symbol of the whole IP in its test |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk | measurements, tables, sizing, the behavioural model and its fits, plots, the layout script's assembly of the generated cells, and tests (`make setup` installs the packages) |
@@ -104,11 +104,12 @@ The project needs these tools on the machine:
 | `make bench B=settle CORNER=ff TEMP=85` | runs one bench at one corner (CORNER may also be a corner name such as ss_cold) |
 | `make oppoint` | lists vds minus vdsat of every device at ss_cold and ff_hot into runs/ |
 | `make dda` | sweeps the CMFB amplifier's output current against common mode at ss_cold and ff_hot |
-| `make draw` | draws hatba_core with the kit's Magic device generators into build/layout/hatba_core.gds, and nothing else |
-| `make layout` | draws the core, then runs DRC, LVS and extraction through `signoff extract` |
-| `make layout-png` | draws the core and writes doc/img/layout.png |
+| `make draw` | draws hatba_core with the kit's Magic device generators into build/layout/hatba_core.gds, and the whole IP, hatba, around it into build/layout/hatba.gds |
+| `make lef` | draws, writes the whole IP's LEF abstract with Magic into build/lef/hatba.lef and copies it to lef/hatba.lef, which signoff holds equal to the one just built |
+| `make layout` | draws both cells, then runs LVS and extraction of each through `signoff extract` |
+| `make layout-png` | draws both cells and writes the picture of the whole IP to doc/img/layout.png |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
-| `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
+| `make signoff` | draws both cells and builds the LEF, then signs off every row at every corner on the extractions, and both drawn cells on their own configuration |
 | `make model` | runs the model bench with the hd3, im3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
 | `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
 | `make datasheet` | regenerates the tables and plots of doc/datasheet.rst from the last sign-off run and the model record |
@@ -123,8 +124,9 @@ The project needs these tools on the machine:
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
 | hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record and the datasheet generator |
-| signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn cells hatba_core and hatba (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
-| xschem/ | the xschem symbol of hatba, which includes cells/hatba.spice |
+| xschem/ | the xschem symbol of hatba, which includes cells/hatba.spice (doc/symbol.rst) |
+| lef/ | the LEF abstract of hatba, written by Magic through `make lef` and committed with its generator named on its first line |
 | doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
 | runs/ | recorded results of runs that CI does not make |
