@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr datasheet crossings clean
+.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr datasheet crossings compression cm-range clean
 
 all: signoff
 
@@ -70,6 +70,14 @@ agreement:
 # shortest benches at the crossings of the ranges, recorded in runs/
 crossings: draw
 	$(PYTHON) -m hatba.crossings
+
+# output swing at 1 dB compression and the mixer common-mode range at ss_cold and ff_hot, recorded in runs/
+SWEEP_JOBS ?= 2
+compression: draw
+	$(PYTHON) -m hatba.sweeps compression --jobs $(SWEEP_JOBS)
+
+cm-range: draw
+	$(PYTHON) -m hatba.sweeps cm-range --jobs $(SWEEP_JOBS)
 
 # the behavioural model against the transistors at every corner, recorded in runs/
 model: draw

@@ -17,6 +17,9 @@ class MeasureError(ValueError):
 Crossover = namedtuple("Crossover", "frequency phase_margin_deg crossings")
 Distortion = namedtuple("Distortion", "fundamental hd2_dbc hd3_dbc")
 Intermodulation = namedtuple("Intermodulation", "tone1 tone2 low high im3_dbc")
+Levels = namedtuple("Levels", "input_vppd output_vppd gain")
+Compression = namedtuple("Compression", "output_vppd input_vppd small_signal_gain below above fraction drops_db")
+GainRange = namedtuple("GainRange", "low high low_open high_open")
 Instance = namedtuple("Instance", "name nets cell where")
 Subcircuit = namedtuple("Subcircuit", "ports instances where")
 Resistor = namedtuple("Resistor", "path ends")
@@ -707,6 +710,95 @@ def gain_at(t, vout, vin, f0, periods=4, start=None, phase_tolerance_deg=10.0):
                        f"within {phase_tolerance_deg:g} deg")
 
 
+# Level sweeps
+
+def fundamental_levels(t, vout, vin, f0, periods=4, start=None, phase_tolerance_deg=10.0):
+    # peak-to-peak of each fundamental, taken over whole periods, and the signed gain
+    gain, _ = gain_at(t, vout, vin, f0, periods, start, phase_tolerance_deg)
+    grid, out_values, periods, start = _uniform_periods(t, vout, f0, periods, start)
+    _, in_values, _, _ = _uniform_periods(t, vin, f0, periods, start)
+    return Levels(2 * abs(_phasor(grid, in_values, f0)), 2 * abs(_phasor(grid, out_values, f0)), gain)
+
+
+def _levels_table(levels):
+    levels = [Levels(*(float(value) for value in step)) for step in levels]
+    if len(levels) < 3:
+        raise MeasureError(f"{len(levels)} steps, at least 3 are needed")
+    for number, step in enumerate(levels, 1):
+        if not all(math.isfinite(value) for value in step):
+            raise MeasureError(f"step {number} holds NaN or infinite values")
+        if step.input_vppd <= 0 or step.output_vppd <= 0 or step.gain <= 0:
+            raise MeasureError(f"step {number} has no positive input, output or gain: {tuple(step)}")
+    inputs = [step.input_vppd for step in levels]
+    if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise MeasureError("input levels do not rise from step to step")
+    return levels
+
+
+def compression_point(levels, drop_db=1.0, linear_db=0.1):
+    # The smallest step gives the small-signal gain, so the second step must agree with it
+    # within linear_db or the sweep starts too high to tell compression from gain.
+    levels = _levels_table(levels)
+    reference = levels[0].gain
+    drops = [20 * math.log10(reference / step.gain) for step in levels]
+    if abs(drops[1]) > linear_db:
+        raise MeasureError(f"the gain moves {drops[1]:.3g} dB between the first two steps, "
+                           f"more than {linear_db:g} dB, so the first step is not small-signal")
+
+    # find the first step past the drop
+    above = next((k for k, drop in enumerate(drops) if drop >= drop_db), None)
+    if above is None:
+        raise MeasureError(f"the gain falls at most {max(drops):.3g} dB by the last step "
+                           f"({levels[-1].output_vppd:.4g} Vppd out), short of {drop_db:g} dB")
+    below = above - 1
+    if levels[above].output_vppd <= levels[below].output_vppd:
+        raise MeasureError(f"the output falls from step {below + 1} to step {above + 1}, "
+                           "so the sweep is too coarse to interpolate the compression point")
+
+    # interpolate linearly in the gain drop
+    fraction = (drop_db - drops[below]) / (drops[above] - drops[below])
+    output = levels[below].output_vppd + fraction * (levels[above].output_vppd - levels[below].output_vppd)
+    source = levels[below].input_vppd + fraction * (levels[above].input_vppd - levels[below].input_vppd)
+    return Compression(output, source, reference, below, above, fraction, tuple(drops))
+
+
+def gain_range(levels, gains, centre, target=2.0, tolerance=0.01):
+    # Walk out from the centre level to the first level on each side whose gain leaves the band,
+    # and interpolate the gain linearly between it and its inner neighbour.
+    levels = _vector("levels", levels)
+    gains = _vector("gains", gains)
+    _same_length(levels=levels, gains=gains)
+    if levels.size < 3:
+        raise MeasureError(f"{levels.size} levels, at least 3 are needed")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels do not rise from step to step")
+    matches = np.flatnonzero(np.isclose(levels, centre, rtol=0, atol=1e-9))
+    if matches.size != 1:
+        raise MeasureError(f"the centre {centre:g} is not one of the levels")
+    middle = int(matches[0])
+    low_limit, high_limit = target * (1 - tolerance), target * (1 + tolerance)
+    inside = (gains >= low_limit) & (gains <= high_limit)
+    if not inside[middle]:
+        raise MeasureError(f"the gain at the centre {centre:g} is {gains[middle]:.5g}, "
+                           f"outside {low_limit:g} to {high_limit:g}, so there is no range")
+
+    # find each edge
+    edges = []
+    for step in (-1, 1):
+        inner = middle
+        while 0 <= inner + step < levels.size and inside[inner + step]:
+            inner += step
+        outer = inner + step
+        if not 0 <= outer < levels.size:
+            edges.append((float(levels[inner]), True))
+            continue
+        limit = high_limit if gains[outer] > high_limit else low_limit
+        fraction = (limit - gains[inner]) / (gains[outer] - gains[inner])
+        edges.append((float(levels[inner] + fraction * (levels[outer] - levels[inner])), False))
+    (low, low_open), (high, high_open) = edges
+    return GainRange(low, high, low_open, high_open)
+
+
 # Worst case
 
 def worst(values, sense):
@@ -795,6 +887,23 @@ def _gain_figures(args):
     vout = data[args.outp].real - data[args.outn].real
     gain, _ = gain_at(time, vout, vin, args.f0, args.periods, args.start, args.phase_tolerance)
     return [("gain", gain)]
+
+
+def _level_figures(args):
+    data = read_wrdata(args.file, [args.time, args.inp, args.inn, args.outp, args.outn])
+    time = data[args.time].real
+    vin = data[args.inp].real - data[args.inn].real
+    vout = data[args.outp].real - data[args.outn].real
+    levels = fundamental_levels(time, vout, vin, args.f0, args.periods, args.start, args.phase_tolerance)
+
+    # average the common modes over the same periods
+    common = []
+    for positive, negative in ((args.inp, args.inn), (args.outp, args.outn)):
+        values = (data[positive].real + data[negative].real) / 2
+        _, uniform, _, _ = _uniform_periods(time, values, args.f0, args.periods, args.start)
+        common.append(float(np.mean(uniform)))
+    return [("gain", levels.gain), ("in_vppd", levels.input_vppd), ("out_vppd", levels.output_vppd),
+            ("in_cm_v", common[0]), ("out_cm_v", common[1])]
 
 
 def _startup_figures(args):
@@ -913,6 +1022,14 @@ def _parser():
     gain.add_argument("--phase-tolerance", type=float, default=10.0, help="degrees")
     gain.set_defaults(measure=_gain_figures)
 
+    level = commands.add_parser("level", help="fundamentals in and out at f0, their gain and common modes")
+    level.add_argument("file")
+    level.add_argument("--f0", type=float, required=True)
+    level.add_argument("--inp", default="v(inp)")
+    level.add_argument("--inn", default="v(inn)")
+    level.add_argument("--phase-tolerance", type=float, default=10.0, help="degrees")
+    level.set_defaults(measure=_level_figures)
+
     startup = commands.add_parser("startup", help="worst start-up time of several cases")
     startup.add_argument("file")
     startup.add_argument("--events", required=True,
@@ -935,11 +1052,11 @@ def _parser():
     noise.set_defaults(measure=_noise_figures)
 
     # add shared transient options
-    for command in (settle, hd3, im3, gain):
+    for command in (settle, hd3, im3, gain, level):
         command.add_argument("--time", default="time")
         command.add_argument("--outp", default="v(outp)")
         command.add_argument("--outn", default="v(outn)")
-    for command in (hd3, gain):
+    for command in (hd3, gain, level):
         command.add_argument("--periods", type=int, default=4)
         command.add_argument("--start", type=float, default=None,
                              help="analysis start in s, default the last periods of the record")

@@ -1,0 +1,24 @@
+* HATBA gain against mixer common mode at 1 MHz and 0.8 Vppd
+.include cells/hatba.spice
+.include cells/hatba_core.spice
+.include benches/surroundings.spice
+
+* mixer common mode, 0.9 V in the specification's surroundings
+.param mixcm=0.9
+
+vsupply vdd 0 {vdd}
+vmixp mixp 0 sin({mixcm} 0.11 1e6)
+vmixn mixn 0 sin({mixcm} -0.11 1e6)
+ven ensrc 0 {vdd}
+xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
+xdut inp inn outp outn vocm ibias en vdd 0 hatba
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn)
+tran 1n 4u 0 1n
+linearize v(inp) v(inn) v(outp) v(outn)
+wrdata cm_range.dat v(inp) v(inn) v(outp) v(outn)
+.endc
+.end
