@@ -76,12 +76,11 @@ def simulate(arguments, log_path, root=ROOT):
 
 # Run output
 
-def read_step(folder):
+def read_step(post):
     # Only post.log is read, because it prints nothing until every figure is known.
-    folder = Path(folder)
-    post = folder / "post.log"
+    post = Path(post)
     if not post.is_file():
-        raise SweepError(f"{folder}: no post.log, the run or its measurement did not finish")
+        raise SweepError(f"{post}: no such file, the run or its measurement did not finish")
     found = {}
     for line in post.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -120,7 +119,7 @@ def collect(sweep, out, corners=CORNERS, root=ROOT):
             try:
                 if not is_extracted(folder):
                     raise SweepError(f"{folder}: hatba_core is not the extracted layout")
-                steps[corner].append(Step(value, read_step(folder)))
+                steps[corner].append(Step(value, read_step(folder / "post.log")))
             except SweepError as error:
                 errors.append(str(error).replace(f"{Path(root)}/", ""))
     if errors:

@@ -671,6 +671,165 @@ def test_gain_command(tmp_path):
     assert done.returncode != 0 and done.stdout == "" and "empty file" in done.stderr
 
 
+
+# Level sweeps
+
+CUBIC_LINEAR, CUBIC_THIRD = 2.0, 0.1
+
+
+def cubic_levels(amplitude):
+    # y = a x - b x^3 driven by a sine of this peak has a fundamental of a A - 3/4 b A^3
+    gain = CUBIC_LINEAR - 0.75 * CUBIC_THIRD * amplitude ** 2
+    return measure.Levels(2 * amplitude, 2 * amplitude * gain, gain)
+
+
+def cubic_compression_peak():
+    return math.sqrt(CUBIC_LINEAR * (1 - 10 ** (-1 / 20)) / (0.75 * CUBIC_THIRD))
+
+
+def cubic_signals(f0, amplitude, input_cm=0.9, output_cm=0.7):
+    times = np.arange(2001) * 1e-9
+    source = amplitude * np.sin(2 * math.pi * f0 * times)
+    output = CUBIC_LINEAR * source - CUBIC_THIRD * source ** 3
+    return times, {"v(inp)": input_cm + source / 2, "v(inn)": input_cm - source / 2,
+                   "v(outp)": output_cm + output / 2, "v(outn)": output_cm - output / 2}
+
+
+def test_fundamental_levels_of_cubic():
+    f0 = 1e6
+    for amplitude in (0.1, 1.0, 1.7):
+        times, nets = cubic_signals(f0, amplitude)
+        levels = measure.fundamental_levels(times, nets["v(outp)"] - nets["v(outn)"],
+                                            nets["v(inp)"] - nets["v(inn)"], f0, periods=2)
+        expected = cubic_levels(amplitude)
+        print(f"levels: cubic at {amplitude} V peak, expect {expected.output_vppd:.5f} Vppd out, "
+              f"got {levels.output_vppd:.5f}")
+        assert levels.input_vppd == pytest.approx(expected.input_vppd, rel=1e-6)
+        assert levels.output_vppd == pytest.approx(expected.output_vppd, rel=1e-6)
+        assert levels.gain == pytest.approx(expected.gain, rel=1e-6)
+
+
+def test_compression_of_known_cubic():
+    peak = cubic_compression_peak()
+    expected = cubic_levels(peak)
+    steps = [cubic_levels(amplitude) for amplitude in (0.05, 0.1, 0.5, 1.0, 1.4, 1.6, 1.8, 2.0)]
+    point = measure.compression_point(steps)
+    print(f"compression: cubic, expect {expected.output_vppd:.4f} Vppd out at 1 dB, "
+          f"got {point.output_vppd:.4f} between steps {point.below + 1} and {point.above + 1}")
+    assert (point.below, point.above) == (5, 6)
+    assert point.output_vppd == pytest.approx(expected.output_vppd, rel=0.005)
+    assert point.input_vppd == pytest.approx(expected.input_vppd, rel=0.005)
+    assert point.small_signal_gain == pytest.approx(CUBIC_LINEAR, rel=1e-3)
+
+    print("compression: a step exactly at 1 dB is its own answer")
+    steps = [cubic_levels(amplitude) for amplitude in (0.05, 0.1, 1.0, peak, 2.0)]
+    steps[0] = steps[0]._replace(gain=CUBIC_LINEAR)
+    assert measure.compression_point(steps).output_vppd == pytest.approx(expected.output_vppd, rel=1e-9)
+
+
+def test_compression_interpolates_linearly_in_drop():
+    # drops of 0, 0, 0.5 and 1.5 dB at 0.2, 0.5, 1 and 2 Vppd out put 1 dB at 1.5 Vppd
+    gains = [2.0, 2.0, 2 * 10 ** (-0.5 / 20), 2 * 10 ** (-1.5 / 20)]
+    outputs = [0.2, 0.5, 1.0, 2.0]
+    steps = [measure.Levels(out / gain, out, gain) for out, gain in zip(outputs, gains)]
+    point = measure.compression_point(steps)
+    print(f"compression: expect 1.5 Vppd out at half the interval, got {point.output_vppd:.6f} "
+          f"at {point.fraction:.3f}")
+    assert point.output_vppd == pytest.approx(1.5, abs=1e-12)
+    assert point.fraction == pytest.approx(0.5, abs=1e-12)
+    assert point.input_vppd == pytest.approx((steps[2].input_vppd + steps[3].input_vppd) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("too few", "at least 3"),
+    ("nan gain", "NaN"),
+    ("falling input", "do not rise"),
+    ("negative gain", "no positive"),
+    ("no linear start", "not small-signal"),
+    ("short of 1 dB", "short of 1 dB"),
+    ("falling output", "output falls"),
+])
+def test_compression_rejects(case, message):
+    steps = [cubic_levels(amplitude) for amplitude in (0.05, 0.1, 1.0, 1.6, 1.8, 2.0)]
+    if case == "too few":
+        steps = steps[:2]
+    elif case == "nan gain":
+        steps[3] = steps[3]._replace(gain=math.nan)
+    elif case == "falling input":
+        steps[2], steps[3] = steps[3], steps[2]
+    elif case == "negative gain":
+        steps[1] = steps[1]._replace(gain=-steps[1].gain)
+    elif case == "no linear start":
+        steps = steps[2:]
+    elif case == "short of 1 dB":
+        steps = steps[:4]
+    else:
+        steps[4] = steps[4]._replace(output_vppd=0.1, gain=1.5)
+    print(f"compression: {case} must fail")
+    with pytest.raises(MeasureError, match=message):
+        measure.compression_point(steps)
+
+
+GAIN_LEVELS = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+GAIN_TABLE = [1.90, 1.97, 1.99, 1.995, 1.996, 1.996, 2.0, 2.03, 2.10]
+
+
+def test_gain_range_of_known_table():
+    found = measure.gain_range(GAIN_LEVELS, GAIN_TABLE, 0.9)
+    print(f"range: expect 0.65 to 1.1667 V, got {found.low:.4f} to {found.high:.4f} V")
+    assert found.low == pytest.approx(0.65, abs=1e-9)
+    assert found.high == pytest.approx(1.1 + 0.1 * 2 / 3, abs=1e-9)
+    assert not found.low_open and not found.high_open
+
+    print("range: a gain that stays inside up to the sweep's end leaves that edge open")
+    found = measure.gain_range(GAIN_LEVELS, [1.99] * 7 + [2.03, 2.1], 0.9)
+    assert (found.low, found.low_open) == (0.5, True)
+    assert found.high == pytest.approx(1.175, abs=1e-9) and not found.high_open
+
+    print("range: a dip outside the band beyond the first exit is not counted")
+    found = measure.gain_range(GAIN_LEVELS, [1.99, 1.95, 1.99, 1.99, 1.99, 1.99, 1.99, 1.99, 1.99], 0.9)
+    assert found.low == pytest.approx(0.675, abs=1e-9)
+    assert (found.high, found.high_open) == (1.3, True)
+
+
+@pytest.mark.parametrize("levels, gains, centre, message", [
+    (GAIN_LEVELS, GAIN_TABLE, 0.95, "not one of the levels"),
+    (GAIN_LEVELS, GAIN_TABLE[:4] + [1.97] + GAIN_TABLE[5:], 0.9, "no range"),
+    (GAIN_LEVELS, GAIN_TABLE[:3] + [math.nan] + GAIN_TABLE[4:], 0.9, "NaN"),
+    (GAIN_LEVELS[::-1], GAIN_TABLE, 0.9, "do not rise"),
+    (GAIN_LEVELS, GAIN_TABLE[:8], 0.9, "lengths differ"),
+    ([0.8, 0.9], [2.0, 2.0], 0.9, "at least 3"),
+    (GAIN_LEVELS, ["2.0"] + ["garbled"] * 8, 0.9, "not numeric"),
+])
+def test_gain_range_rejects(levels, gains, centre, message):
+    print(f"range: garbled table must fail with '{message}'")
+    with pytest.raises(MeasureError, match=message):
+        measure.gain_range(levels, gains, centre)
+
+
+def test_level_command(tmp_path):
+    times, nets = cubic_signals(1e6, 1.0)
+    path = write_wrdata(tmp_path / "level.txt", {"time": times, **nets})
+    print("level command: a cubic at 1 V peak, with 0.9 V in and 0.7 V out")
+    done = run_cli("level", path, "--f0", "1e6", "--periods", "2")
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    found = figures(done.stdout)
+    expected = cubic_levels(1.0)
+    assert list(found) == ["gain", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v"]
+    assert found["out_vppd"] == pytest.approx(expected.output_vppd, rel=1e-5)
+    assert found["in_vppd"] == pytest.approx(2.0, rel=1e-5)
+    assert found["gain"] == pytest.approx(expected.gain, rel=1e-5)
+    assert found["in_cm_v"] == pytest.approx(0.9, abs=1e-6)
+    assert found["out_cm_v"] == pytest.approx(0.7, abs=1e-6)
+
+    print("level command: a record with no v(outn) fails with no figure")
+    del nets["v(outn)"]
+    path = write_wrdata(tmp_path / "short.txt", {"time": times, **nets})
+    done = run_cli("level", path, "--f0", "1e6", "--periods", "2")
+    assert done.returncode != 0 and done.stdout == "" and "no vector v(outn)" in done.stderr
+
+
 # Worst case
 
 def test_worst_both_orders():
