@@ -19,7 +19,7 @@ Distortion = namedtuple("Distortion", "fundamental hd2_dbc hd3_dbc")
 Intermodulation = namedtuple("Intermodulation", "tone1 tone2 low high im3_dbc")
 Levels = namedtuple("Levels", "input_vppd output_vppd gain")
 Compression = namedtuple("Compression", "output_vppd input_vppd small_signal_gain below above fraction drops_db")
-GainRange = namedtuple("GainRange", "low high low_open high_open")
+GainRange = namedtuple("GainRange", "low high low_open high_open low_steps high_steps")
 Instance = namedtuple("Instance", "name nets cell where")
 Subcircuit = namedtuple("Subcircuit", "ports instances where")
 Resistor = namedtuple("Resistor", "path ends")
@@ -790,13 +790,14 @@ def gain_range(levels, gains, centre, target=2.0, tolerance=0.01):
             inner += step
         outer = inner + step
         if not 0 <= outer < levels.size:
-            edges.append((float(levels[inner]), True))
+            edges.append((float(levels[inner]), True, None))
             continue
         limit = high_limit if gains[outer] > high_limit else low_limit
         fraction = (limit - gains[inner]) / (gains[outer] - gains[inner])
-        edges.append((float(levels[inner] + fraction * (levels[outer] - levels[inner])), False))
-    (low, low_open), (high, high_open) = edges
-    return GainRange(low, high, low_open, high_open)
+        edges.append((float(levels[inner] + fraction * (levels[outer] - levels[inner])), False,
+                      (float(levels[outer]), float(levels[inner]))))
+    (low, low_open, low_steps), (high, high_open, high_steps) = edges
+    return GainRange(low, high, low_open, high_open, low_steps, high_steps)
 
 
 # Worst case
@@ -895,6 +896,7 @@ def _level_figures(args):
     vin = data[args.inp].real - data[args.inn].real
     vout = data[args.outp].real - data[args.outn].real
     levels = fundamental_levels(time, vout, vin, args.f0, args.periods, args.start, args.phase_tolerance)
+    _, phase = gain_at(time, vout, vin, args.f0, args.periods, args.start, args.phase_tolerance)
 
     # average the common modes over the same periods
     common = []
@@ -902,8 +904,8 @@ def _level_figures(args):
         values = (data[positive].real + data[negative].real) / 2
         _, uniform, _, _ = _uniform_periods(time, values, args.f0, args.periods, args.start)
         common.append(float(np.mean(uniform)))
-    return [("gain", levels.gain), ("in_vppd", levels.input_vppd), ("out_vppd", levels.output_vppd),
-            ("in_cm_v", common[0]), ("out_cm_v", common[1])]
+    return [("gain", levels.gain), ("phase_deg", phase), ("in_vppd", levels.input_vppd),
+            ("out_vppd", levels.output_vppd), ("in_cm_v", common[0]), ("out_cm_v", common[1])]
 
 
 def _startup_figures(args):

@@ -15,13 +15,14 @@ from hatba.measure import Levels, MeasureError, compression_point, gain_range
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hatba.toml"
 CORNERS = ("ss_cold", "ff_hot")
-FIGURES = ("gain", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v")
+FIGURES = ("gain", "phase_deg", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v")
 EXTRACTED = "* hatba_core, extracted by Magic"
 
 # Mixer levels in the specification's surroundings
 MIXER_CM = 0.9
 TARGET_GAIN = 2.0
 TOLERANCE = 0.01
+PHASE_TOLERANCE_DEG = 10.0
 
 Sweep = namedtuple("Sweep", "name bench parameter values record")
 Step = namedtuple("Step", "value figures")
@@ -30,7 +31,7 @@ SWEEPS = {
     "compression": Sweep("compression", "compression", "amp",
                          (0.02, 0.11, 0.22, 0.28, 0.33, 0.38, 0.44, 0.5), "runs/compression.md"),
     "cm-range": Sweep("cm-range", "cm_range", "mixcm",
-                      (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3), "runs/cm_range.md"),
+                      (0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.1, 1.4), "runs/cm_range.md"),
 }
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
@@ -156,8 +157,16 @@ def compression_points(steps):
 
 
 def gain_ranges(steps, centre=MIXER_CM):
+    # The cm_range bench signs its gain only by the half-plane of its phase, so a level whose
+    # gain is in the band must also be in phase to count.
+    low_limit, high_limit = TARGET_GAIN * (1 - TOLERANCE), TARGET_GAIN * (1 + TOLERANCE)
     ranges = {}
     for corner, found in steps.items():
+        for step in found:
+            figures = step.figures
+            if low_limit <= figures["gain"] <= high_limit and abs(figures["phase_deg"]) > PHASE_TOLERANCE_DEG:
+                raise SweepError(f"{corner}, mixcm {value_text(step.value)}: the gain is {figures['gain']:.4g} "
+                                 f"but {figures['phase_deg']:.1f} deg from the input")
         try:
             ranges[corner] = gain_range([step.value for step in found],
                                         [step.figures["gain"] for step in found],
@@ -201,18 +210,20 @@ def compression_record(sweep, steps, points, arguments, commit, wall, cpu, jobs)
         "The figure below is the differential output level, peak to peak at the fundamental, at which "
         "the gain has fallen 1 dB below its small-signal value. The mixer drives a 1 MHz sine at a 0.9 V "
         "common mode, and its amplitude per side (amp) is stepped.")
-    lines += ["", "| Corner | Small-signal gain | Output at 1 dB (Vppd) | Input at 1 dB (Vppd) | Between amp steps |",
-              "|---|---|---|---|---|"]
+    lines += ["", "| Corner | Small-signal gain | Output at 1 dB (Vppd) | Input at 1 dB (Vppd) "
+              "| Between amp steps | Their outputs (Vppd) | Fraction |",
+              "|---|---|---|---|---|---|---|"]
     for corner, point in points.items():
-        below, above = steps[corner][point.below].value, steps[corner][point.above].value
+        below, above = steps[corner][point.below], steps[corner][point.above]
         lines.append(f"| {corner} | {point.small_signal_gain:.4f} | {point.output_vppd:.3f} | "
-                     f"{point.input_vppd:.3f} | {value_text(below)} and {value_text(above)} V, "
-                     f"at {point.fraction:.2f} of the way |")
+                     f"{point.input_vppd:.3f} | {value_text(below.value)} and {value_text(above.value)} V | "
+                     f"{below.figures['out_vppd']:.3f} and {above.figures['out_vppd']:.3f} | {point.fraction:.2f} |")
     lines += ["", "## Interpolation", ""]
     lines.append(
         "The small-signal gain is the gain at the smallest step, which agrees with the next step within 0.1 dB. "
         "The gain drop in dB is interpolated linearly between the last step short of 1 dB and the first step "
         "past it, and the output and input levels are read at the same fraction of that interval. "
+        "The outputs of those two steps bound the true point, whatever the curve's shape between them. "
         "The output level is that of the fundamental, which in hard clipping exceeds the waveform's own "
         "peak-to-peak swing.")
     lines += ["", "## Method", ""] + provenance(sweep, arguments, commit, wall, cpu, jobs)
@@ -236,6 +247,10 @@ def _edge(level, is_open, side):
     return f"{level:.3f}"
 
 
+def _between(levels):
+    return "" if levels is None else f"{value_text(min(levels))} and {value_text(max(levels))} V"
+
+
 def cm_range_record(sweep, steps, ranges, arguments, commit, wall, cpu, jobs):
     low_limit, high_limit = TARGET_GAIN * (1 - TOLERANCE), TARGET_GAIN * (1 + TOLERANCE)
     lines = ["# Mixer common-mode range", ""]
@@ -244,28 +259,35 @@ def cm_range_record(sweep, steps, ranges, arguments, commit, wall, cpu, jobs):
         f"feedback network carries that level to the input pair. The range below is the span of mixer "
         f"common mode (mixcm) around {MIXER_CM:g} V over which the closed-loop gain at 1 MHz and 0.8 Vppd "
         f"out stays within {TOLERANCE:.0%} of {TARGET_GAIN:g}, that is {low_limit:g} to {high_limit:g}.")
-    lines += ["", "| Corner | Gain at 0.9 V | Lowest mixer common mode (V) | Highest mixer common mode (V) |",
-              "|---|---|---|---|"]
+    lines += ["", "| Corner | Gain at 0.9 V | Lowest mixer common mode (V) | Between | "
+              "Highest mixer common mode (V) | Between |",
+              "|---|---|---|---|---|---|"]
     for corner, found in ranges.items():
         centre = next(step for step in steps[corner] if math.isclose(step.value, MIXER_CM))
         lines.append(f"| {corner} | {centre.figures['gain']:.4f} | {_edge(found.low, found.low_open, 'lower')} | "
-                     f"{_edge(found.high, found.high_open, 'higher')} |")
+                     f"{_between(found.low_steps)} | {_edge(found.high, found.high_open, 'higher')} | "
+                     f"{_between(found.high_steps)} |")
     lines += ["", "## Interpolation", ""]
     lines.append(
         "From 0.9 V the sweep is followed outward to the first level on each side whose gain is outside the band. "
         "The edge is interpolated linearly in gain between that level and its inner neighbour. "
-        "Where every level on one side is inside the band, the range reaches at least the end of the sweep.")
+        "Where every level on one side is inside the band, the range reaches at least the end of the sweep. "
+        "The gain is the magnitude of the output's fundamental over the input's, signed by whether the output "
+        f"lies within 90 deg of the input, and a level inside the band must also lie within "
+        f"{PHASE_TOLERANCE_DEG:g} deg of it.")
     lines += ["", "## Method", ""] + provenance(sweep, arguments, commit, wall, cpu, jobs)
     lines += ["", "## Steps", ""]
     for corner, found in steps.items():
         lines += [f"### {corner}", "",
-                  "| mixcm (V) | Input common mode (V) | Gain | Output (Vppd) | Output common mode (V) | Within 1% |",
-                  "|---|---|---|---|---|---|"]
+                  "| mixcm (V) | Input common mode (V) | Gain | Phase (deg) | Output (Vppd) "
+                  "| Output common mode (V) | Within 1% |",
+                  "|---|---|---|---|---|---|---|"]
         for step in found:
             figures = step.figures
             inside = "yes" if low_limit <= figures["gain"] <= high_limit else "no"
             lines.append(f"| {value_text(step.value)} | {figures['in_cm_v']:.3f} | {figures['gain']:.4f} | "
-                         f"{figures['out_vppd']:.3f} | {figures['out_cm_v']:.3f} | {inside} |")
+                         f"{figures['phase_deg']:.1f} | {figures['out_vppd']:.3f} | {figures['out_cm_v']:.3f} "
+                         f"| {inside} |")
         lines.append("")
     return "\n".join(lines)
 

@@ -780,6 +780,7 @@ def test_gain_range_of_known_table():
     assert found.low == pytest.approx(0.65, abs=1e-9)
     assert found.high == pytest.approx(1.1 + 0.1 * 2 / 3, abs=1e-9)
     assert not found.low_open and not found.high_open
+    assert found.low_steps == (0.6, 0.7) and found.high_steps == (1.2, 1.1)
 
     print("range: a gain that stays inside up to the sweep's end leaves that edge open")
     found = measure.gain_range(GAIN_LEVELS, [1.99] * 7 + [2.03, 2.1], 0.9)
@@ -816,12 +817,23 @@ def test_level_command(tmp_path):
     assert done.returncode == 0
     found = figures(done.stdout)
     expected = cubic_levels(1.0)
-    assert list(found) == ["gain", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v"]
+    assert list(found) == ["gain", "phase_deg", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v"]
+    assert found["phase_deg"] == pytest.approx(0.0, abs=1e-6)
     assert found["out_vppd"] == pytest.approx(expected.output_vppd, rel=1e-5)
     assert found["in_vppd"] == pytest.approx(2.0, rel=1e-5)
     assert found["gain"] == pytest.approx(expected.gain, rel=1e-5)
     assert found["in_cm_v"] == pytest.approx(0.9, abs=1e-6)
     assert found["out_cm_v"] == pytest.approx(0.7, abs=1e-6)
+
+    print("level command: an output 17 deg late fails, unless the phase tolerance is widened")
+    times, nets = divider_signals(1e6, delay_deg=17)
+    path = write_wrdata(tmp_path / "late.txt", {"time": times, **nets})
+    done = run_cli("level", path, "--f0", "1e6")
+    assert done.returncode != 0 and done.stdout == "" and "neither in phase nor inverted" in done.stderr
+    done = run_cli("level", path, "--f0", "1e6", "--phase-tolerance", "90")
+    assert done.returncode == 0
+    assert figures(done.stdout)["phase_deg"] == pytest.approx(-17, abs=1e-3)
+    assert figures(done.stdout)["gain"] == pytest.approx(2.0, abs=1e-5)
 
     print("level command: a record with no v(outn) fails with no figure")
     del nets["v(outn)"]

@@ -29,13 +29,13 @@ def compression_steps(scale=1.0):
     for amp in COMPRESSION.values:
         peak = 2 * amp * 1000 / 1100 * scale
         gain = 2 - 0.75 * 0.6 * peak ** 2
-        steps.append(Step(amp, {"gain": gain, "in_vppd": 2 * peak, "out_vppd": 2 * peak * gain,
+        steps.append(Step(amp, {"gain": gain, "phase_deg": -0.5, "in_vppd": 2 * peak, "out_vppd": 2 * peak * gain,
                                 "in_cm_v": 0.89, "out_cm_v": 0.7}))
     return steps
 
 
-def cm_steps(gains):
-    return [Step(level, {"gain": gain, "in_vppd": 0.36, "out_vppd": 0.8 * gain / 2,
+def cm_steps(gains, phase=-0.5):
+    return [Step(level, {"gain": gain, "phase_deg": phase, "in_vppd": 0.36, "out_vppd": 0.8 * gain / 2,
                          "in_cm_v": level - 0.01, "out_cm_v": 0.7})
             for level, gain in zip(CM_RANGE.values, gains)]
 
@@ -45,7 +45,7 @@ def test_command_and_folders():
     assert sweeps.command(COMPRESSION, "build/sweeps/compression") == [
         "signoff", "sim", "signoff/hatba.toml", "compression", "--corner", "ss_cold,ff_hot",
         "--at", "amp=0.02,0.11,0.22,0.28,0.33,0.38,0.44,0.5", "-j", "2", "--out", "build/sweeps/compression"]
-    assert sweeps.command(CM_RANGE, "out", 1)[7] == "mixcm=0.5,0.6,0.7,0.8,0.9,1,1.1,1.2,1.3"
+    assert sweeps.command(CM_RANGE, "out", 1)[7] == "mixcm=0.6,0.65,0.7,0.75,0.8,0.85,0.9,1.1,1.4"
     assert sweeps.run_folder("out", CM_RANGE, "ff_hot", 1.0) == Path("out/spec/cm_range/ff_hot_mixcm_1")
     assert len(COMPRESSION.values) <= 8 and len(CM_RANGE.values) <= 9
 
@@ -53,7 +53,7 @@ def test_command_and_folders():
 def test_reads_a_step():
     print("sweeps: every figure of a good post.log is read")
     figures = sweeps.read_step(CASES / "post_good.log")
-    assert figures == {"gain": 1.99571, "in_vppd": 0.0733443, "out_vppd": 0.146375,
+    assert figures == {"gain": 1.99571, "phase_deg": -0.54, "in_vppd": 0.0733443, "out_vppd": 0.146375,
                        "in_cm_v": 0.891921, "out_cm_v": 0.699823}
 
 
@@ -82,12 +82,12 @@ def test_collects_every_step(tmp_path):
 def test_missing_or_schematic_runs_fail(tmp_path):
     print("sweeps: a missing run and a garbled one are both named in one error")
     write_runs(tmp_path, CM_RANGE, sweeps.CORNERS)
-    shutil.rmtree(tmp_path / sweeps.run_folder("build/sweeps/x", CM_RANGE, "ff_hot", 1.3))
-    (tmp_path / sweeps.run_folder("build/sweeps/x", CM_RANGE, "ss_cold", 0.5) / "post.log").write_text("gain = \n")
+    shutil.rmtree(tmp_path / sweeps.run_folder("build/sweeps/x", CM_RANGE, "ff_hot", 1.4))
+    (tmp_path / sweeps.run_folder("build/sweeps/x", CM_RANGE, "ss_cold", 0.6) / "post.log").write_text("gain = \n")
     with pytest.raises(SweepError) as caught:
         sweeps.collect(CM_RANGE, "build/sweeps/x", root=tmp_path)
     text = str(caught.value)
-    assert "ff_hot_mixcm_1.3: no cells.spice" in text and "ss_cold_mixcm_0.5/post.log: 0 lines 'gain" in text
+    assert "ff_hot_mixcm_1.4: no cells.spice" in text and "ss_cold_mixcm_0.6/post.log: 0 lines 'gain" in text
     assert str(tmp_path) not in text
 
     print("sweeps: runs on the schematic core fail")
@@ -105,7 +105,7 @@ def test_ignored_parameter_fails():
         sweeps.check_levels(COMPRESSION, {"ss_cold": flat})
     sweeps.check_levels(CM_RANGE, {"ff_hot": cm_steps([2.0] * 9)})
     stuck = [step._replace(figures={**step.figures, "in_cm_v": 0.89}) for step in cm_steps([2.0] * 9)]
-    with pytest.raises(SweepError, match="mixcm 0.5: the input common mode"):
+    with pytest.raises(SweepError, match="mixcm 0.6: the input common mode"):
         sweeps.check_levels(CM_RANGE, {"ff_hot": stuck})
 
 
@@ -135,20 +135,25 @@ def test_compression_record():
 
 def test_cm_range_record():
     print("sweeps: a known gain table gives its 1% range, one edge open at the sweep's end")
-    gains = [1.99, 1.99, 1.995, 1.996, 1.996, 1.996, 1.99, 1.97, 1.90]
+    gains = [1.99, 1.99, 1.995, 1.996, 1.996, 1.996, 1.996, 1.988, 1.90]
     steps = {"ss_cold": cm_steps(gains)}
     ranges = sweeps.gain_ranges(steps)
-    assert ranges["ss_cold"].low == 0.5 and ranges["ss_cold"].low_open
-    assert ranges["ss_cold"].high == pytest.approx(1.15, abs=1e-9)
+    assert ranges["ss_cold"].low == 0.6 and ranges["ss_cold"].low_open
+    assert ranges["ss_cold"].high == pytest.approx(1.1 + 0.3 * 0.008 / 0.088, abs=1e-9)
+    assert ranges["ss_cold"].high_steps == (1.4, 1.1)
     arguments = sweeps.command(CM_RANGE, "build/sweeps/cm_range")
     text = sweeps.cm_range_record(CM_RANGE, steps, ranges, arguments, "commit 0123abcd, with uncommitted changes outside runs/",
                                   50.0, 95.0, 2)
-    assert "| ss_cold | 1.9960 | 0.50 or lower (end of the sweep) | 1.150 |" in text
-    assert "| 1.3 | 1.290 | 1.9000 | 0.760 | 0.700 | no |" in text
+    assert "| ss_cold | 1.9960 | 0.60 or lower (end of the sweep) |  | 1.127 | 1.1 and 1.4 V |" in text
+    assert "| 1.4 | 1.390 | 1.9000 | -0.5 | 0.760 | 0.700 | no |" in text
 
     print("sweeps: a gain outside 1% at 0.9 V fails")
     with pytest.raises(SweepError, match="ss_cold: the gain at the centre"):
-        sweeps.gain_ranges({"ss_cold": cm_steps([2.0] * 4 + [1.9] + [2.0] * 4)})
+        sweeps.gain_ranges({"ss_cold": cm_steps([2.0] * 6 + [1.9] + [2.0] * 2)})
+
+    print("sweeps: a gain of two far out of phase fails rather than count as inside")
+    with pytest.raises(SweepError, match="mixcm 0.6: the gain is 2 but 30.0 deg"):
+        sweeps.gain_ranges({"ss_cold": cm_steps([2.0] * 9, phase=30.0)})
 
 
 def test_revision_names_a_commit():
