@@ -223,8 +223,8 @@ def compression_record(sweep, steps, points, arguments, commit, wall, cpu, jobs)
         "The small-signal gain is the gain at the smallest step, which agrees with the next step within 0.1 dB. "
         "The gain drop in dB is interpolated linearly between the last step short of 1 dB and the first step "
         "past it, and the output and input levels are read at the same fraction of that interval. "
-        "The outputs of those two steps bound the true point, whatever the curve's shape between them. "
-        "The output level is that of the fundamental, which in hard clipping exceeds the waveform's own "
+        "As long as the output keeps rising between those two steps, their outputs bound the true point. "
+        "The output level is that of the fundamental, which in hard clipping can exceed the waveform's own "
         "peak-to-peak swing.")
     lines += ["", "## Method", ""] + provenance(sweep, arguments, commit, wall, cpu, jobs)
     lines += ["", "## Steps", ""]

@@ -65,6 +65,16 @@ The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, t
 
 `make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted core of revision 1292b7c. Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work), where the driver sits 7 mV into triode at the 0.9 V peak; runs/hd3_fs_cold.md records the cause and the attempts, of which the one taken to the extracted core (wider followers) failed the model settling row and was reverted. The worst HD3 of the other crossings is -55.3 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
 
+`make compression` and `make cm-range` characterise the extracted core at ss_cold and ff_hot. The first steps the mixer's 1 MHz amplitude and finds the output level at which the gain has fallen 1 dB, and the second sweeps the mixer's common mode at 0.8 Vppd out and finds where the gain leaves 1.98 to 2.02. Each interpolates between its steps, and its record gives the steps on either side.
+
+| Figure | ss_cold | ff_hot | Record |
+|---|---|---|---|
+| Output swing at 1 dB compression, 1 MHz | 2.155 Vppd | 3.029 Vppd | runs/compression.md |
+| Lowest mixer common mode with the gain within 1% of two | 0.817 V | 0.647 V | runs/cm_range.md |
+| Highest mixer common mode with the gain within 1% of two | 1.4 V or more | 1.4 V or more | runs/cm_range.md |
+
+At ss_cold the specification's 0.9 V mixer common mode is only 83 mV above the lower edge. At a 0.8 V mixer common mode the outputs already sit at 0.29 V common mode, and from 0.75 V down both outputs are held near vss and the gain collapses. The sweep ends at 1.4 V, where the gain was still inside the band at both corners.
+
 The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner, against the check's 1 dB (`make agreement` after the same sign-off run).
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistance and capacitance) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low resistance and capacitance). signoff/pending lists every figure and part that is not met or not built yet, and CI prints it.
@@ -107,6 +117,8 @@ The project needs these tools on the machine:
 | `make layout` | draws the core, then runs DRC, LVS and extraction through `signoff extract` |
 | `make layout-png` | draws the core and writes doc/img/layout.png |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
+| `make compression` | steps the mixer's amplitude at ss_cold and ff_hot and records the output swing at 1 dB compression in runs/compression.md (SWEEP_JOBS=1 runs one simulation at a time) |
+| `make cm-range` | sweeps the mixer's common mode at ss_cold and ff_hot and records the range over which the gain stays within 1% of two in runs/cm_range.md |
 | `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
 | `make model` | runs the model bench with the hd3, im3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
 | `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
@@ -121,7 +133,7 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
-| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record and the datasheet generator |
+| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record, the compression and common-mode sweeps and the datasheet generator |
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
 | doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
