@@ -2,22 +2,22 @@
 
 The closed-loop gain of HATBA at 1 MHz stays at two until the outputs approach their rails. The figure below is the differential output level, peak to peak at the fundamental, at which the gain has fallen 1 dB below its small-signal value. The mixer drives a 1 MHz sine at a 0.9 V common mode, and its amplitude per side (amp) is stepped.
 
-| Corner | Small-signal gain | Output at 1 dB (Vppd) | Input at 1 dB (Vppd) | Between amp steps |
-|---|---|---|---|---|
-| ss_cold | 1.9957 | 2.155 | 1.212 | 0.28 and 0.33 V, at 0.97 of the way |
-| ff_hot | 1.9962 | 3.029 | 1.706 | 0.44 and 0.5 V, at 0.52 of the way |
+| Corner | Small-signal gain | Output at 1 dB (Vppd) | Input at 1 dB (Vppd) | Between amp steps | Their outputs (Vppd) | Fraction |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.9957 | 2.155 | 1.212 | 0.28 and 0.33 V | 1.977 and 2.161 | 0.97 |
+| ff_hot | 1.9962 | 3.029 | 1.706 | 0.44 and 0.5 V | 2.971 and 3.081 | 0.52 |
 
 ## Interpolation
 
-The small-signal gain is the gain at the smallest step, which agrees with the next step within 0.1 dB. The gain drop in dB is interpolated linearly between the last step short of 1 dB and the first step past it, and the output and input levels are read at the same fraction of that interval. The output level is that of the fundamental, which in hard clipping exceeds the waveform's own peak-to-peak swing.
+The small-signal gain is the gain at the smallest step, which agrees with the next step within 0.1 dB. The gain drop in dB is interpolated linearly between the last step short of 1 dB and the first step past it, and the output and input levels are read at the same fraction of that interval. As long as the output keeps rising between those two steps, their outputs bound the true point. The output level is that of the fundamental, which in hard clipping can exceed the waveform's own peak-to-peak swing.
 
 ## Method
 
-Every figure comes from hatba_core as drawn and extracted with its capacitance by `signoff`, inside the schematic straps and test surroundings, on commit e715d044f805, with no uncommitted changes. `make compression` ran this command, with 2 runs at a time and one thread for each ngspice run:
+Every figure comes from hatba_core as drawn and extracted with its capacitance by `signoff`, inside the schematic straps and test surroundings, on commit 5398b09c46c7, with no uncommitted changes. `make compression` ran this command, with 2 runs at a time and one thread for each ngspice run:
 
     signoff sim signoff/hatba.toml compression --corner ss_cold,ff_hot --at amp=0.02,0.11,0.22,0.28,0.33,0.38,0.44,0.5 -j 2 --out build/sweeps/compression
 
-It took 154 s of wall time and 290 s of CPU time. Each run is a 4 us transient of the compression bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
+It took 163 s of wall time and 307 s of CPU time. Each run is a 4 us transient of the compression bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
 
 ## Steps
 
