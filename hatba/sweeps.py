@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hatba.toml"
 CORNERS = ("ss_cold", "ff_hot")
 FIGURES = ("gain", "phase_deg", "in_vppd", "out_vppd", "in_cm_v", "out_cm_v")
-EXTRACTED = "* hatba_core, extracted by Magic"
+# the first cell of a run that simulates a drawn layout, whole IP or core
+EXTRACTED = ("* hatba, extracted by Magic", "* hatba_core, extracted by Magic")
 
 # Mixer levels in the specification's surroundings
 MIXER_CM = 0.9
@@ -106,7 +107,8 @@ def is_extracted(folder):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise SweepError(f"{folder}: no cells.spice")
-    return EXTRACTED in cells.read_text(errors="replace").splitlines()[:5]
+    head = cells.read_text(errors="replace").splitlines()[:5]
+    return any(line in head for line in EXTRACTED)
 
 
 def collect(sweep, out, corners=CORNERS, root=ROOT):
@@ -119,7 +121,7 @@ def collect(sweep, out, corners=CORNERS, root=ROOT):
             folder = Path(root) / run_folder(out, sweep, corner, value)
             try:
                 if not is_extracted(folder):
-                    raise SweepError(f"{folder}: hatba_core is not the extracted layout")
+                    raise SweepError(f"{folder}: neither hatba nor hatba_core is the extracted layout")
                 steps[corner].append(Step(value, read_step(folder / "post.log")))
             except SweepError as error:
                 errors.append(str(error).replace(f"{Path(root)}/", ""))
@@ -193,8 +195,9 @@ def revision(root=ROOT):
 
 def provenance(sweep, arguments, commit, wall, cpu, jobs):
     return [
-        f"Every figure comes from hatba_core as drawn and extracted with its capacitance by `signoff`, "
-        f"inside the schematic straps and test surroundings, on {commit}. "
+        f"Every figure comes from the drawn IP as extracted with its capacitance by `signoff` "
+        f"(hatba where the whole IP is drawn, else hatba_core inside the schematic straps), "
+        f"inside the test surroundings, on {commit}. "
         f"`make {sweep.name}` ran this command, with {jobs} runs at a time and one thread for each ngspice run:",
         "", "    " + " ".join(arguments), "",
         f"It took {wall:.0f} s of wall time and {cpu:.0f} s of CPU time. "

@@ -93,7 +93,7 @@ def test_missing_or_schematic_runs_fail(tmp_path):
     print("sweeps: runs on the schematic core fail")
     other = tmp_path / "schematic"
     write_runs(other, CM_RANGE, ["ss_cold"], cells="cells_schematic.spice")
-    with pytest.raises(SweepError, match="not the extracted layout"):
+    with pytest.raises(SweepError, match="is the extracted layout"):
         sweeps.collect(CM_RANGE, "build/sweeps/x", ["ss_cold"], root=other)
 
 
