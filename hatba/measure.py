@@ -510,6 +510,94 @@ def worst_settling(t, v, step_times, band=1e-3, min_step=1e-3):
     return worst(results, "max")
 
 
+# Overdrive
+
+def _window(t, v, t_start, t_end):
+    t, v = _record(t, v)
+    if t_end is None:
+        t_end = t[-1]
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise MeasureError(f"window from {t_start:.4g} to {t_end:.4g} s does not fit the record "
+                           f"from {t[0]:.4g} to {t[-1]:.4g} s")
+    inner = t[(t > t_start) & (t < t_end)]
+    times = np.concatenate(([t_start], inner, [t_end]))
+    return times, np.interp(times, t, v)
+
+
+def _tail_mean(times, values):
+    # average the last 5% of the window
+    start = times[-1] - 0.05 * (times[-1] - times[0])
+    tail = np.concatenate(([start], times[times > start]))
+    tail_values = np.interp(tail, times, values)
+    return np.trapezoid(tail_values, tail) / (tail[-1] - tail[0]), start
+
+
+def _first_crossing(times, values, level, rising, after):
+    beyond = values >= level if rising else values <= level
+    beyond &= times >= after
+    found = np.flatnonzero(beyond)
+    if found.size == 0:
+        return None
+    k = found[0]
+    if k == 0 or times[k - 1] < after:
+        return times[k]
+    fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return times[k - 1] + fraction * (times[k] - times[k - 1])
+
+
+def slew_rate(t, v, t_step, t_end=None, min_step=0.1):
+    # Returns (rate in V/s, swing in V) of the 10% to 90% passage of a step, the swing being
+    # from the value at t_step to the mean of the window's last 5%.
+    times, values = _window(t, v, t_step, t_end)
+    final, _ = _tail_mean(times, values)
+    initial = values[0]
+    swing = final - initial
+    if abs(swing) < min_step:
+        raise MeasureError(f"step of {swing:.4g} V at {t_step:.4g} s is below {min_step:.4g} V")
+
+    # find both levels in the direction of the step
+    rising = swing > 0
+    low_level = initial + 0.1 * swing
+    high_level = initial + 0.9 * swing
+    low_time = _first_crossing(times, values, low_level, rising, t_step)
+    high_time = None if low_time is None else _first_crossing(times, values, high_level, rising, low_time)
+    if high_time is None:
+        raise MeasureError(f"output never passes 10% and 90% of the {swing:.4g} V step "
+                           f"at {t_step:.4g} s")
+    if not high_time > low_time:
+        raise MeasureError("10% and 90% crossings coincide, the record is too coarse")
+    return 0.8 * abs(swing) / (high_time - low_time), abs(swing)
+
+
+def recovery_time(t, v, t_release, band=1e-3, t_end=None):
+    # Time from t_release until the output stays within band times the final value. The
+    # output must start outside the band, because a bench whose drive failed would else pass.
+    times, values = _window(t, v, t_release, t_end)
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band} must be a fraction between 0 and 1")
+    final, tail_start = _tail_mean(times, values)
+    tolerance = band * abs(final)
+    if tolerance == 0:
+        raise MeasureError("final output is zero, so a band relative to it is empty")
+
+    # find the last excursion outside the band
+    deviation = values - final
+    outside = np.abs(deviation) > tolerance
+    if not outside[0]:
+        raise MeasureError(f"output is already within {band:g} of its final {final:.4g} V "
+                           f"at {t_release:.4g} s, there is no overdrive to recover from")
+    if np.any(outside[times >= tail_start]):
+        raise MeasureError(f"output is still outside {band:g} of its final {final:.4g} V in the "
+                           f"last 5% before {times[-1]:.4g} s, it never recovers in this record")
+    last = np.flatnonzero(outside)[-1]
+
+    # interpolate the entry into the band
+    edge = math.copysign(tolerance, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    entry = times[last] + fraction * (times[last + 1] - times[last])
+    return entry - t_release
+
+
 # Start-up
 
 def startup_time(t, outp, outn, vocm, t_event, band=2e-3, cm_tolerance=20e-3):
@@ -797,6 +885,15 @@ def _gain_figures(args):
     return [("gain", gain)]
 
 
+def _slew_figures(args):
+    time, output, _ = _differential(args, args.file, args.outp, args.outn)
+    if not args.step < args.release:
+        raise MeasureError(f"--step {args.step:.4g} s must come before --release {args.release:.4g} s")
+    rate, swing = slew_rate(time, output, args.step, args.release, args.min_step)
+    recovery = recovery_time(time, output, args.release, args.band)
+    return [("slew_v_per_us", rate / 1e6), ("swing_v", swing), ("recovery_ns", recovery * 1e9)]
+
+
 def _startup_figures(args):
     try:
         events = [float(text) for text in args.events.split(",")]
@@ -925,6 +1022,15 @@ def _parser():
     startup.add_argument("--time", default="time")
     startup.set_defaults(measure=_startup_figures)
 
+    slew = commands.add_parser("slew", help="overdrive slew rate and recovery")
+    slew.add_argument("file")
+    slew.add_argument("--step", type=float, required=True, help="overdrive step time in s")
+    slew.add_argument("--release", type=float, required=True,
+                      help="time in s when the input returns to a normal level")
+    slew.add_argument("--band", type=float, default=1e-3, help="recovery band, share of the final output")
+    slew.add_argument("--min-step", type=float, default=0.1, help="smallest overdrive step in V")
+    slew.set_defaults(measure=_slew_figures)
+
     noise = commands.add_parser("noise", help="feedback resistors' noise referred to the input")
     noise.add_argument("file", help="every vector of the noise1 plot")
     noise.add_argument("netlist", help="the run's deck, which includes its cells")
@@ -935,7 +1041,7 @@ def _parser():
     noise.set_defaults(measure=_noise_figures)
 
     # add shared transient options
-    for command in (settle, hd3, im3, gain):
+    for command in (settle, slew, hd3, im3, gain):
         command.add_argument("--time", default="time")
         command.add_argument("--outp", default="v(outp)")
         command.add_argument("--outn", default="v(outn)")
