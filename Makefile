@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr datasheet crossings clean
+.PHONY: all setup tables size bench oppoint dda draw layout layout-png signoff test agreement model sndr rejection datasheet crossings clean
 
 all: signoff
 
@@ -80,6 +80,15 @@ SEED ?= 1
 SNDR_CORNER ?= ss_hot
 sndr:
 	$(PYTHON) -m hatba.sndr runs/model/$(SNDR_CORNER).json --seed $(SEED) --out runs/sndr.md --png doc/img/sndr.png
+
+# supply and common-mode rejection over mismatch at tt, recorded in runs/
+REJECTION_SEED ?= 1
+REJECTION_SAMPLES = 30
+REJECTION_SIM = signoff sim $(CONFIG) psrr cmrr --corner tt --samples $(REJECTION_SAMPLES) --seed $(REJECTION_SEED) -j 2 --out build/rejection
+rejection: draw
+	$(REJECTION_SIM)
+	$(PYTHON) -m hatba.rejection build/rejection/spec --corner tt --samples $(REJECTION_SAMPLES) \
+	  --command "$(REJECTION_SIM)" --out runs/rejection.md
 
 # datasheet tables and plots from the last sign-off run and the model record
 datasheet:

@@ -78,6 +78,11 @@ LABELS = {
     "dda_headroom": "Least vds - vdsat in the CMFB amplifier at full swing",
     "startup_common_mode": "Settled output distance from vocm after start-up",
     "disabled_current": "Supply current with en low",
+    "psrr_cm": "Output common mode per volt of vdd at 1 MHz",
+    "psrr_dm": "Differential output per volt of vdd at 1 MHz",
+    "cmrr": "Differential output per volt of input common mode at 1 MHz",
+    "slew_rate": "Slew rate, twice full-scale step",
+    "recovery": "Recovery to 0.1% from twice full scale",
 }
 
 # each model figure and the transistor figure beside it, from the model file or a sign-off row

@@ -449,6 +449,98 @@ def test_settle_command(tmp_path):
     assert done.returncode != 0 and done.stdout == "" and "not a number" in done.stderr
 
 
+# Overdrive slew and recovery
+
+def overdrive_record(times, slope=0.1e9, tau=8e-9):
+    # ramp from -0.8 to 0.8 V at 20 ns, then decay to 0.4 V from 150 ns
+    signal = np.clip(-0.8 + slope * (times - 20e-9), -0.8, 0.8)
+    signal[times < 20e-9] = -0.8
+    released = times >= 150e-9
+    signal[released] = 0.4 + 0.4 * np.exp(-(times[released] - 150e-9) / tau)
+    return signal
+
+
+def test_slew_known_ramp():
+    times = np.linspace(0, 300e-9, 6001)
+    for slope in (0.1e9, 0.04e9):
+        rate, swing = measure.slew_rate(times, overdrive_record(times, slope), 20e-9, 150e-9)
+        print(f"slew: ramp of {slope / 1e6:g} V/us, got {rate / 1e6:.4f} V/us over {swing:.4f} V")
+        assert rate == pytest.approx(slope, rel=1e-6)
+        assert swing == pytest.approx(1.6, rel=1e-9)
+
+    print("slew: a falling ramp gives the same positive rate")
+    rate, _ = measure.slew_rate(times, -overdrive_record(times), 20e-9, 150e-9)
+    assert rate == pytest.approx(0.1e9, rel=1e-6)
+
+
+def test_recovery_known_exponential():
+    times = np.linspace(0, 300e-9, 6001)
+    for tau in (5e-9, 8e-9):
+        expected = tau * math.log(0.4 / (1e-3 * 0.4))
+        result = measure.recovery_time(times, overdrive_record(times, tau=tau), 150e-9)
+        print(f"recovery: tau {tau * 1e9:g} ns, expect {expected * 1e9:.3f} ns, got {result * 1e9:.3f} ns")
+        assert result == pytest.approx(expected, abs=0.02e-9)
+
+    print("recovery: 1% band of the final output recovers at tau ln(100)")
+    result = measure.recovery_time(times, overdrive_record(times), 150e-9, band=1e-2)
+    assert result == pytest.approx(8e-9 * math.log(100), abs=0.02e-9)
+
+
+def test_overdrive_rejects():
+    times = np.linspace(0, 300e-9, 6001)
+
+    print("slew: a missing step must fail")
+    with pytest.raises(MeasureError, match="below"):
+        measure.slew_rate(times, np.full_like(times, 0.4), 20e-9, 150e-9)
+
+    print("recovery: a response still moving at the end must fail")
+    with pytest.raises(MeasureError, match="never recovers"):
+        measure.recovery_time(times, overdrive_record(times, tau=100e-9), 150e-9)
+
+    print("recovery: an output already at its final value must fail")
+    with pytest.raises(MeasureError, match="no overdrive"):
+        measure.recovery_time(times, np.full_like(times, 0.4), 150e-9)
+
+    print("recovery: a final output of zero must fail")
+    with pytest.raises(MeasureError, match="zero"):
+        measure.recovery_time(times, np.where(times < 150e-9, 0.8, 0.0), 150e-9)
+
+    print("slew and recovery: windows outside the record and empty input must fail")
+    with pytest.raises(MeasureError, match="does not fit"):
+        measure.slew_rate(times, overdrive_record(times), 20e-9, 400e-9)
+    with pytest.raises(MeasureError, match="does not fit"):
+        measure.recovery_time(times, overdrive_record(times), 350e-9)
+    with pytest.raises(MeasureError):
+        measure.slew_rate([], [], 20e-9)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.recovery_time(times[::-1], overdrive_record(times), 150e-9)
+
+
+def test_slew_command(tmp_path):
+    times = np.linspace(0, 300e-9, 6001)
+    differential = overdrive_record(times)
+    path = write_wrdata(tmp_path / "slew.txt", {"time": times, "v(outp)": 0.7 + differential / 2,
+                                                "v(outn)": 0.7 - differential / 2})
+    print("slew command: rate in V/us and recovery in ns")
+    done = run_cli("slew", path, "--step", "20e-9", "--release", "150e-9")
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    printed = figures(done.stdout)
+    assert printed["slew_v_per_us"] == pytest.approx(100, rel=1e-5)
+    assert printed["swing_v"] == pytest.approx(1.6, rel=1e-5)
+    assert printed["recovery_ns"] == pytest.approx(8 * math.log(1000), abs=0.02)
+
+    print("slew command: a release before the step fails")
+    done = run_cli("slew", path, "--step", "150e-9", "--release", "20e-9")
+    assert done.returncode != 0 and done.stdout == "" and "must come before" in done.stderr
+
+    print("slew command: garbled and missing records fail with no figure")
+    done = run_cli("slew", ROOT / "tests/cases/slew_garbled.dat", "--step", "20e-9", "--release", "150e-9")
+    assert done.returncode != 0 and done.stdout == "" and "not a number" in done.stderr
+    done = run_cli("slew", tmp_path / "absent.dat", "--step", "20e-9", "--release", "150e-9")
+    assert done.returncode != 0 and done.stdout == "" and "no such file" in done.stderr
+
+
 # Harmonics
 
 def distorted_sine(times, f0):

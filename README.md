@@ -110,6 +110,7 @@ The project needs these tools on the machine:
 | `make signoff` | draws the core, then signs off every row at every corner on its extraction, and the drawn core on its own configuration |
 | `make model` | runs the model bench with the hd3, im3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
 | `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
+| `make rejection` | runs the psrr and cmrr benches over 30 mismatch samples at tt (REJECTION_SEED sets the draw) and records the worst sample of each figure in runs/rejection.md |
 | `make datasheet` | regenerates the tables and plots of doc/datasheet.rst from the last sign-off run and the model record |
 | `make agreement` | compares the loop bench's T at 1 kHz with A times beta from the ac bench at every corner of the last sign-off run, within 1 dB |
 | `make test` | unit tests, the sign-off and the agreement check |
@@ -121,7 +122,7 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
-| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record and the datasheet generator |
+| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record, the rejection record and the datasheet generator |
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn core (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
 | doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
