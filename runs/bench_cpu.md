@@ -17,5 +17,10 @@ Each bench was run alone at each corner with `/usr/bin/time signoff sim signoff/
 | settle | 26.1 | 26.3 | 25.4 | 25.3 | 23.9 | 127.1 |
 | startup | 71.6 | 77.1 | 76.7 | 76.9 | 76.1 | 378.4 |
 | im3 | 41.4 | 42.8 | 42.1 | 38.4 | 39.8 | 204.5 |
+| psrr | 68.1 | 67.4 | 56.8 | 61.7 | 52.9 | 307.0 |
+| cmrr | 56.3 | 72.4 | 59.2 | 60.0 | 58.5 | 306.4 |
+| slew | 26.1 | 29.3 | 29.3 | 30.6 | 27.9 | 143.2 |
 
 The im3 row was measured later in the same way, on revision 405c5bd (the degenerated input pair, extracted). All 60 runs of the other benches took 1117 s of CPU time, against 200 s for the eleven benches of the first cut on the schematic. The longest single run is the start-up bench, four copies of the whole circuit for 3 us, at about 77 s. The four copies of the extracted core weigh most, which is why the planted faults aim at the loop, hd3 and lvs checks.
+
+The psrr, cmrr and slew rows were measured on revision 0eb7e9c with `-j 2`, one command at a time, on the extracted core. The psrr and cmrr benches each feed a row of 30 mismatch samples, which `signoff sim` runs at whichever corner --corner names, so each of their cells holds 30 samples, and the psrr cells also hold the run without mismatch that the psrr_cm row judges. A sample costs about 2 s because the ac sweep is short. `signoff run` takes those samples at tt only. The slew bench is one 300 ns transient at each corner.
