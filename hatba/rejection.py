@@ -1,6 +1,7 @@
 # HATBA rejection record
 
 import argparse
+import json
 import math
 import re
 import statistics
@@ -26,7 +27,8 @@ ABOUT = {
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
-EXTRACTED_LINE = "* hatba_core, extracted by Magic"
+# the first cell of a run on a drawn layout, whole IP or core
+EXTRACTED_LINES = ("* hatba, extracted by Magic", "* hatba_core, extracted by Magic")
 
 
 class RejectionError(ValueError):
@@ -67,8 +69,8 @@ def read_sample(folder, names):
     if len(seeds) != 1:
         raise RejectionError(f"{deck}: {len(seeds)} seed options, not one")
     cells = folder / "cells.spice"
-    if not cells.is_file() or EXTRACTED_LINE not in cells.read_text().splitlines():
-        raise RejectionError(f"{folder}: the core in cells.spice is not the extracted one")
+    if not cells.is_file() or not set(EXTRACTED_LINES) & set(cells.read_text().splitlines()):
+        raise RejectionError(f"{folder}: the IP in cells.spice is not the extracted one")
     return int(seeds[0]), read_figures(folder / "run.log", names)
 
 
@@ -109,7 +111,7 @@ def write_record(path, benches, corner, samples, command, revision_text):
         "# Supply and common-mode rejection over mismatch",
         "",
         f"The psrr and cmrr benches were run over {samples} mismatch samples at {corner} on "
-        f"revision {revision_text}, on hatba_core as drawn and extracted with its capacitance, "
+        f"revision {revision_text}, on the whole IP (hatba) as drawn and extracted with its capacitance, "
         "by this command from the project root:",
         "",
         f"    {command}",
@@ -128,6 +130,12 @@ def write_record(path, benches, corner, samples, command, revision_text):
             worst, seed, median, best = summarise(results, name)
             lines.append(f"| {name} | {ABOUT[name]} | {worst:.1f} | {seed} | {median:.1f} | {best:.1f} |")
     Path(path).write_text("\n".join(lines) + "\n")
+
+    # the worst samples again, for the datasheet
+    worst = {name: summarise(results, name)[0] for bench, results in benches.items() for name in FIGURES[bench]}
+    Path(path).with_suffix(".json").write_text(json.dumps(
+        {"revision": revision_text, "command": command, "corner": corner, "samples": samples, "worst_db": worst},
+        indent=1) + "\n")
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 # HATBA characterisation sweeps
 
 import argparse
+import json
 import math
 import re
 import resource
@@ -333,9 +334,19 @@ def main(argv=None):
         print(f"sweeps: {sweep.name} failed, {sweep.record} is not written:\n{error}", file=sys.stderr)
         return 1
 
-    # write the record
+    # write the record, and its figures for the datasheet
     (ROOT / sweep.record).write_text(text)
     print(f"sweeps: wrote {sweep.record}")
+    if sweep.parameter == "amp":
+        figures = {corner: {"output_vppd": point.output_vppd, "input_vppd": point.input_vppd}
+                   for corner, point in points.items()}
+    else:
+        figures = {corner: {"low_v": found.low, "high_v": found.high, "low_open": found.low_open,
+                            "high_open": found.high_open} for corner, found in ranges.items()}
+    summary = Path(sweep.record).with_suffix(".json")
+    (ROOT / summary).write_text(json.dumps({"revision": commit, "command": " ".join(arguments),
+                                            "corners": figures}, indent=1) + "\n")
+    print(f"sweeps: wrote {summary}")
     if sweep.parameter == "amp":
         for corner, point in points.items():
             print(f"sweeps: {corner}: 1 dB compression at {point.output_vppd:.3f} Vppd out "

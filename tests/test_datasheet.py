@@ -90,6 +90,19 @@ class Project:
             self.write_loop(corner)
             self.write_settle(corner)
             self.write_ac(corner)
+            self.write_psrr(corner)
+
+        # write the records that CI does not make
+        self.records = folder / "runs"
+        self.records.mkdir()
+        (self.records / "rejection.json").write_text(json.dumps({
+            "revision": "abc1234", "command": "signoff sim", "corner": "tt", "samples": 30,
+            "worst_db": {name: -40.0 - index for index, name in enumerate(datasheet.REJECTION_LABELS)}}))
+        corners = {"ss_cold": {"output_vppd": 2.15, "input_vppd": 1.2}, "ff_hot": {"output_vppd": 3.03, "input_vppd": 1.7}}
+        (self.records / "compression.json").write_text(json.dumps({"revision": "abc1234", "corners": corners}))
+        corners = {corner: {"low_v": 0.8, "high_v": 1.4, "low_open": False, "high_open": True}
+                   for corner in ("ss_cold", "ff_hot")}
+        (self.records / "cm_range.json").write_text(json.dumps({"revision": "abc1234", "corners": corners}))
 
         # write the core run
         for cell, box in (("hatba_core", ((-5, 0), (145, 120))), ("hatba", ((0, 0), (170, 122)))):
@@ -149,8 +162,18 @@ class Project:
                      {"frequency": freq, "closed_loop": 1.818 / (1 + s / (2 * np.pi * 5e7)),
                       "open_loop": 2400 / (1 + s / (2 * np.pi * 5e4))})
 
+    def write_psrr(self, corner):
+        freq = np.logspace(5, 8, 61)
+        s = 2j * np.pi * freq
+        folder = self.spec / "psrr" / corner
+        write_wrdata(folder / "psrr.dat", {"frequency": freq, "psrr_dm": 1e-5 * (1 + s / (2 * np.pi * 1e6)),
+                                           "psrr_cm": 0.05 * (1 + s / (2 * np.pi * 2e6))})
+        lines = [f"{name} = {-30.0 - index:.3f}" for index, name in enumerate(datasheet.PSRR_FIGURES)]
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+
     def generate(self, model=True):
-        return datasheet.generate(self.signoff, self.core, self.model if model else None, self.out)
+        return datasheet.generate(self.signoff, self.core, self.model if model else None, self.out,
+                                  records=self.records)
 
 
 def outside_blocks(text):
@@ -274,7 +297,7 @@ def test_every_figure_is_tagged(generated):
         assert rows
         for row in rows:
             assert row[column].split(",")[0].split()[0] in datasheet.TAGS, (name, row)
-    for name in ("closed_loop", "loop_gain", "step", "hd3", "im3", "noise"):
+    for name in ("closed_loop", "loop_gain", "step", "hd3", "im3", "psrr", "noise"):
         caption = block(text, name)
         assert any(tag in caption for tag in datasheet.TAGS) and "on revision" in caption, name
         assert (project.out / "img" / f"{name}.png").stat().st_size < datasheet.PNG_LIMIT
@@ -312,13 +335,15 @@ def test_without_model_every_model_cell_reads_not_run(tmp_path):
     "signoff/hatba/spec/settle/tt/settle.dat", "signoff/hatba/spec/loop/ff_hot/loop_i.dat",
     "signoff/hatba/spec/ac/ss_hot/ac.dat", "signoff/hatba/spec/noise/tt/cells.spice",
     "signoff/hatba_core/cells/hatba_core/flat.gds", "signoff/hatba_core/cells/hatba/flat.gds",
-    "model/ss_cold.json", "doc/img/layout.png"])
+    "model/ss_cold.json", "doc/img/layout.png", "signoff/hatba/spec/psrr/ff_cold/psrr.dat",
+    "signoff/hatba/spec/psrr/tt/run.log", "runs/rejection.json", "runs/compression.json", "runs/cm_range.json"])
 def test_missing_input_fails(tmp_path, missing, capsys):
     print(f"datasheet: without {missing} the generator fails and writes nothing")
     project = Project(tmp_path)
     (tmp_path / missing).unlink()
     code = datasheet.main(["--signoff", str(project.signoff), "--core", str(project.core),
-                           "--model", str(project.model), "--out", str(project.out)])
+                           "--model", str(project.model), "--out", str(project.out),
+                           "--records", str(project.records)])
     assert code == 1
     assert Path(missing).name in capsys.readouterr().err
     assert (project.out / "datasheet.rst").read_text() == TEMPLATE
