@@ -136,7 +136,7 @@ Review of the layout, model and fault plan
 Review of the linearity and crossings plan
 ------------------------------------------
 
-With the specification met on the extracted core, the plan's section beyond the specification (linearity at the band edge, margin at the crossings, the whole IP and its views, and gain steps as then planned) was read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, scaled by arithmetic; no simulation was run for the review itself. Gain steps were then taken out of the plan, so findings 24, 26, 28 and 29 have no design answer here: they stand as recorded until gain steps come back. Findings 27, 30 and 32 concern the whole IP's views and characterisation, which are not drawn yet.
+With the specification met on the extracted core, the plan's section beyond the specification (linearity at the band edge, margin at the crossings, the whole IP and its views, and gain steps as then planned) was read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, scaled by arithmetic; no simulation was run for the review itself. Gain steps were then taken out of the plan, so findings 24, 26, 28 and 29 have no design answer here: they stand as recorded until gain steps come back. Findings 27, 30 and 32 were answered when the whole IP was drawn with its views and characterised.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ With the specification met on the extracted core, the plan's section beyond the 
    * - 27
      - Once hatba has its own layout, the noise bench's resistor finder would stop on a flat extraction.
      - serious
-     - Not built yet: hatba has no layout of its own, so the noise bench still reads the core's instance.
-     - The noise bench at every corner on the extracted core, as today.
+     - The finder reads the flat form too: where the netlist defines no hatba_core, it takes the poly resistors of the flat hatba and strips the xcore\_ prefix from their nets. The whole IP also repeats the core's probe labels at its top level as xcore_vxp and the rest, because the flat extraction otherwise left the feedback resistors' mid nodes unnamed.
+     - The noise bench at every corner on the whole IP's extraction in CI; tests/test_measure.py (the schematic, the flat core and the flat whole IP, and a whole IP that is not flat or is missing).
    * - 28
      - At gain 1, vx and the pair's sources sit lower and the tail margin at ss_cold would fall.
      - minor
@@ -185,8 +185,8 @@ With the specification met on the extracted core, the plan's section beyond the 
    * - 30
      - An xschem symbol with no schematic expands as an empty subcircuit.
      - minor
-     - Not built yet: there is no symbol.
-     - None yet.
+     - xschem/hatba.sym names cells/hatba.spice through its spice_sym_def, so xschem writes an include of the real subcircuit in place of an empty one.
+     - tests/test_xschem.py netlists a schematic that places the symbol, with xschem in batch, and fails on a wrong pin order, a missing include or an empty subcircuit; planted copies with swapped pins and with no spice_sym_def are caught.
    * - 31
      - A row holding the model's IM3 within 3 dB would rest on two corners.
      - minor
@@ -195,5 +195,5 @@ With the specification met on the extracted core, the plan's section beyond the 
    * - 32
      - The planned characterisation benches would double CI's CPU time.
      - minor
-     - Only the im3 bench joined CI; its CPU time was measured on the extracted core.
-     - runs/bench_cpu.md.
+     - The im3, psrr, cmrr and slew benches joined CI; the compression and common-mode sweeps and the mismatch rejection are make targets recorded in runs/. CPU time of each new bench was measured.
+     - runs/bench_cpu.md; ``make compression``, ``make cm-range`` and ``make rejection``.
