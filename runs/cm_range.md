@@ -13,11 +13,11 @@ From 0.9 V the sweep is followed outward to the first level on each side whose g
 
 ## Method
 
-Every figure comes from the drawn IP as extracted with its capacitance by `signoff` (hatba where the whole IP is drawn, else hatba_core inside the schematic straps), inside the test surroundings, on commit b02b461a0bfa, with no uncommitted changes. `make cm-range` ran this command, with 2 runs at a time and one thread for each ngspice run:
+Every figure comes from the drawn IP as extracted with its capacitance by `signoff` (hatba where the whole IP is drawn, else hatba_core inside the schematic straps), inside the test surroundings, on commit 46583b09ed08, with no uncommitted changes. `make cm-range` ran this command, with 2 runs at a time and one thread for each ngspice run:
 
     signoff sim signoff/hatba.toml cm_range --corner ss_cold,ff_hot --at mixcm=0.6,0.65,0.7,0.75,0.8,0.85,0.9,1.1,1.4 -j 2 --out build/sweeps/cm_range
 
-It took 173 s of wall time and 323 s of CPU time. Each run is a 4 us transient of the cm_range bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
+It took 154 s of wall time and 295 s of CPU time. Each run is a 4 us transient of the cm_range bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
 
 ## Steps
 

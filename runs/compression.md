@@ -13,11 +13,11 @@ The small-signal gain is the gain at the smallest step, which agrees with the ne
 
 ## Method
 
-Every figure comes from the drawn IP as extracted with its capacitance by `signoff` (hatba where the whole IP is drawn, else hatba_core inside the schematic straps), inside the test surroundings, on commit b02b461a0bfa, with no uncommitted changes. `make compression` ran this command, with 2 runs at a time and one thread for each ngspice run:
+Every figure comes from the drawn IP as extracted with its capacitance by `signoff` (hatba where the whole IP is drawn, else hatba_core inside the schematic straps), inside the test surroundings, on commit 46583b09ed08, with no uncommitted changes. `make compression` ran this command, with 2 runs at a time and one thread for each ngspice run:
 
     signoff sim signoff/hatba.toml compression --corner ss_cold,ff_hot --at amp=0.02,0.11,0.22,0.28,0.33,0.38,0.44,0.5 -j 2 --out build/sweeps/compression
 
-It took 165 s of wall time and 317 s of CPU time. Each run is a 4 us transient of the compression bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
+It took 168 s of wall time and 315 s of CPU time. Each run is a 4 us transient of the compression bench, and `python3 -m hatba.measure level` takes the fundamentals of the differential input pins and outputs over its last two periods.
 
 ## Steps
 

@@ -1,6 +1,6 @@
 # Supply and common-mode rejection over mismatch
 
-The psrr and cmrr benches were run over 30 mismatch samples at tt on revision b02b461 with uncommitted changes, on the whole IP (hatba) as drawn and extracted with its capacitance, by this command from the project root:
+The psrr and cmrr benches were run over 30 mismatch samples at tt on revision 46583b0, on the whole IP (hatba) as drawn and extracted with its capacitance, by this command from the project root:
 
     signoff sim signoff/hatba.toml psrr cmrr --corner tt --samples 30 --seed 1 -j 2 --out build/rejection
 
