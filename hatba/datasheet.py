@@ -189,6 +189,10 @@ def read_values(path, corners):
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: {name} is {value}")
         corner, _, note = (part.strip() for part in where.partition(","))
+        sample = re.fullmatch(r"(\w+) sample (\d+)", corner)
+        if sample:
+            # a row judged on every mismatch sample lists each one
+            corner, note = sample.group(1), f"sample {sample.group(2)}"
         if corner not in corners:
             raise DatasheetError(f"{path}:{number}: {where!r} names no corner of {', '.join(corners)}")
         values.setdefault(name, []).append(Value(corner, note, value, unit, netlist))
@@ -362,6 +366,16 @@ def signoff_row(spec, entry, values, table, corners):
     cells = {corner: "" for corner in corners}
     tags = {}
     found = values.get(name, [])
+    samples = [value for value in found if value.note.startswith("sample ")]
+    if samples:
+        # keep the worst sample of each corner, against the row's own limit
+        pick = max if "max" in entry else min
+        kept = []
+        for corner in dict.fromkeys(value.corner for value in samples):
+            here = [value for value in samples if value.corner == corner]
+            worst = pick(here, key=lambda value: value.value)
+            kept.append(worst._replace(note=f"worst of {len(here)} samples"))
+        found = [value for value in found if not value.note.startswith("sample ")] + kept
     if not found:
         for corner in entry.get("corners", corners):
             cells[corner] = NOT_MEASURED
@@ -727,9 +741,9 @@ def rejection_block(spec, corners, run, records):
             rows.append([corner, f"{point['output_vppd']:.2f} Vppd", f"{low} to {high}"])
         except (KeyError, TypeError) as error:
             raise DatasheetError(f"the sweep records have no figure {error} at {corner}") from None
-    parts += ["", f"Output swing at 1 dB of compression, from ``make compression`` on revision "
-              f"{compression['revision']}, and the mixer common-mode range over which the gain at 1 MHz stays "
-              f"within 1% of two, from ``make cm-range`` on revision {cm_range['revision']} (both extracted).", "",
+    parts += ["", f"Output swing at 1 dB of compression, from ``make compression`` ({compression['revision']}), "
+              f"and the mixer common-mode range over which the gain at 1 MHz stays within 1% of two, from "
+              f"``make cm-range`` ({cm_range['revision']}), both extracted.", "",
               list_table(["Corner", "Output at 1 dB compression", "Mixer common mode for gain within 1%"], rows)]
     return "\n".join(parts)
 

@@ -22,29 +22,31 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run of revision 1292b7c (`signoff run` on both configurations, as `make signoff` runs them, after `make draw`), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on hatba_core as drawn, extracted by `signoff` with its capacitance (`parasitics = "c"`), inside the schematic straps and test surroundings. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
+The figures below come from the sign-off run of revision b0fbc28 (`signoff run` on both configurations, as `make signoff` runs them, after `make draw`), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on the whole IP, hatba, as drawn and extracted flat by `signoff` with its capacitance (`parasitics = "c"`), inside the test surroundings; the loop, ac and model benches place hatba_core with the straps as wires, on the core's own extraction, because they reach nodes inside it. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
 | Differential loop phase margin | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
 | Common-mode loop phase margin | 45 deg or more | 59.5 deg | ff_hot | 59.5 to 82.3 | extracted |
 | Closed-loop -3 dB bandwidth | 25 MHz or more | 51.3 MHz | ss_hot | 51.3 to 177.0 | extracted |
-| 0.1% settling of a 0.8 V step | 60 ns or less | 32.5 ns | ss_hot | 13.8 to 32.5 | extracted |
+| 0.1% settling of a 0.8 V step | 60 ns or less | 32.5 ns | ss_hot | 13.9 to 32.5 | extracted |
 | Open-loop DC gain | 60 dB or more | 64.1 dB | ff_hot | 64.1 to 67.0 | extracted |
 | HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -54.3 dBc | ss_cold | -56.7 to -54.3 | extracted |
 | Supply power | 4.7 mW or less | 3.71 mW | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | 1.995 to 1.997 | extracted |
-| Start-up time | 1000 ns or less | 494 ns | ss_cold | 383 to 494 | extracted |
+| Start-up time | 1000 ns or less | 495 ns | ss_cold | 383 to 495 | extracted |
 | Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.72 to 14.2 | extracted, .noise estimate |
-| Input offset sigma (stretch) | 3 mV or less | 1.89 mV | tt, 30 samples | | extracted |
+| Input offset sigma (stretch) | 3 mV or less | 1.99 mV | tt, 30 samples | | extracted |
 | Model settling agreement | 15% or less | 11.5% | ff_hot | 0.32 to 11.5 | model against extracted |
 | Core area | | 26,144 um2 (174.4 by 149.9 um) | | | layout |
-| DRC, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
-| LVS against cells/hatba_core.spice | match | matched | | | layout |
+| Whole IP area, hatba | | 30,260 um2 (199.2 by 151.9 um) | | | layout |
+| DRC of hatba_core and hatba, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
+| LVS against cells/hatba_core.spice and cells/hatba.spice | match | matched | | | layout |
+| LEF abstract lef/hatba.lef against the drawn hatba, and equal to the one just built | pass | pass | | | layout |
 | Differential phase margin of hatba_core on its own configuration | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
 
-Six rows of the project's own hold the cases that were found on the plan and the linearity near the band edge:
+Eleven rows of the project's own hold the cases that were found on the plan, the linearity near the band edge and the figures of an ADC driver:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -54,8 +56,13 @@ Six rows of the project's own hold the cases that were found on the plan and the
 | Settled output distance from vocm after start-up | 20 mV or less | 16.0 mV | ss_cold | extracted |
 | Supply current with en low | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
 | Differential phase margin predicted by the model | 50 deg or more | 61.7 deg | ff_hot | model |
+| vdd to output common mode at 1 MHz | -20 dB or less | -22.9 dB | ss_hot | extracted |
+| vdd to differential output at 1 MHz, 30 mismatch samples | -50 dB or less | -64.1 dB | tt, worst sample | extracted |
+| Mixer common mode to differential output at 1 MHz, 30 mismatch samples | -30 dB or less | -37.2 dB | tt, worst sample | extracted |
+| Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 55.6 V/us | ss_cold | extracted |
+| Recovery to 0.1% from twice full scale | 100 ns or less | 83.5 ns | ss_cold | extracted |
 
-IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.8 to -57.5 dBc over the corners, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA.
+IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.8 to -57.5 dBc over the corners, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA. The sweeps that CI does not run give an output swing at 1 dB of compression of 2.16 Vppd at ss_cold and 3.03 Vppd at ff_hot, and a mixer common-mode range for a gain within 1% of two from 0.818 V (ss_cold) and 0.647 V (ff_hot) up to at least 1.4 V (runs/compression.md and runs/cm_range.md, extracted). Over 30 mismatch samples at tt (`make rejection`, runs/rejection.md) the worst rejection from vdd to the differential output is -61.5 dB at 1 MHz and from the mixer common mode -38.9 dB.
 
 The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
 
