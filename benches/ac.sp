@@ -2,6 +2,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 vsupply vdd 0 {vdd}
 vmixp mixp 0 dc 0.9 ac 0.5
 vmixn mixn 0 dc 0.9 ac 0.5 180
@@ -9,7 +13,7 @@ ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
 * the core with its straps, as hatba joins them, so that vx is a node of the core itself
 * in the schematic and in the core's extraction alike
-xdut inp inn outp outn outp outn vocm ibias en vdd 0 hatba_core
+xdut inp inn outp outn outp outn vocm ibias en lp vdd 0 hatba_core
 
 .control
 set wr_singlescale

@@ -3,6 +3,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 * Both mixer sources carry the same ac volt, so the input is common mode alone. Rejection
 * is given plainly as output volts per volt of it, in dB. Without mismatch the differential
 * output is set only by the asymmetry of the drawn core, so its figure means little until
@@ -12,7 +16,7 @@ vmixp mixp 0 dc 0.9 ac 1
 vmixn mixn 0 dc 0.9 ac 1
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 
 .control
 set wr_singlescale

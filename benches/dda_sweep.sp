@@ -2,6 +2,10 @@
 .include cells/hatba_cmfb.spice
 .include cells/hatba_bias.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 .param vdd=1.8
 .param vocm=0.7
 .param vo1=0.9
@@ -18,7 +22,7 @@ vdiffp outp cm 0
 vdiffn cm outn 0
 
 * blocks under test
-xbias ibias en enb vbn vbp vdd 0 hatba_bias
+xbias ibias en lp enb vbn vbp vdd 0 hatba_bias
 xdda outp outn vocm vcmfb vbn en vdd 0 hatba_cmfb
 
 * enb wire to the gain stage's clamps

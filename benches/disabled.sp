@@ -3,6 +3,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 * The IP's own vdd pin is fed through the ammeter vpin, and the bench's ibias mirror
 * hangs on vdd ahead of it. The 20 uA of the reference thus stays out of
 * disabled_ua, and what enters at the ibias pin leaves through vss.
@@ -12,7 +16,7 @@ vmixp mixp 0 0.9
 vmixn mixn 0 0.9
 ven ensrc 0 0
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vddpin 0 hatba
+xdut inp inn outp outn vocm ibias en lp vddpin 0 hatba
 
 .control
 save i(vpin) v(outp) v(outn)

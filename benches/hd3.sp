@@ -1,15 +1,20 @@
-* HATBA third harmonic at 5 MHz and 0.8 Vppd
+* HATBA third harmonic at 0.8 Vppd
 .include cells/hatba.spice
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
-* 0.4 Vppd differential at the mixer, started from the operating point
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
+* 0.4 Vppd differential at the mixer, 5 MHz unless a row sets f0, started from the operating point
+.param f0=5e6
 vsupply vdd 0 {vdd}
-vmixp mixp 0 sin(0.9 0.11 5e6)
-vmixn mixn 0 sin(0.9 -0.11 5e6)
+vmixp mixp 0 sin(0.9 0.11 {f0})
+vmixn mixn 0 sin(0.9 -0.11 {f0})
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 
 .control
 set wr_singlescale

@@ -3,6 +3,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 * two tones at 31 and 33 times 0.6 MHz, so 1.667 us holds whole periods of both
 * and of the products at 2 f1 - f2 and 2 f2 - f1
 .param f1 = 18.6e6
@@ -20,7 +24,7 @@ vtonen1 tn1 0 sin(0 {-a1} {f1}) ac 0.5 180
 vtonen2 tn2 tn1 sin(0 {-a2} {f2})
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 
 .control
 set wr_singlescale

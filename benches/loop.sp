@@ -2,6 +2,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 vsupply vdd 0 {vdd}
 vmixp mixp 0 0.9
 vmixn mixn 0 0.9
@@ -9,7 +13,7 @@ ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
 
 * core with both straps opened by probes
-xdut inp inn outp outn drvp drvn vocm ibias en vdd 0 hatba_core
+xdut inp inn outp outn drvp drvn vocm ibias en lp vdd 0 hatba_core
 vinjp drvp outp dc 0 ac 0
 vinjn drvn outn dc 0 ac 0
 iinjp 0 drvp dc 0 ac 0

@@ -3,12 +3,16 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 vsupply vdd 0 {vdd}
 vmixp mixp 0 dc 0.9 ac 1
 vmixn mixn 0 dc 0.9
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 
 .control
 * vmixp alone carries the whole differential input, so its gain is the differential gain

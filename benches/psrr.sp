@@ -3,6 +3,10 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 * Rejection is given plainly as output volts per volt of vdd, in dB, so it is negative
 * and not divided by the signal gain. The ibias mirror in the surroundings hangs from
 * vdd too, as a user's reference would.
@@ -11,7 +15,7 @@ vmixp mixp 0 0.9
 vmixn mixn 0 0.9
 ven ensrc 0 {vdd}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 
 .control
 set wr_singlescale

@@ -3,12 +3,16 @@
 .include cells/hatba_core.spice
 .include benches/surroundings.spice
 
+* low-power mode pin at vdd when a row sets lp = 1, low otherwise
+.param lp=0
+vlp lp 0 {lp*vdd}
+
 * power-up with en tied high, supply ramped in 100 ns from 0
 vsupply1 vdd1 0 pwl(0 0 100n {vdd})
 vmixp1 mixp1 0 0.9
 vmixn1 mixn1 0 0.9
 xenv1 mixp1 mixn1 vdd1 inp1 inn1 outp1 outn1 vocm1 ibias1 en1 vdd1 0 hatba_surroundings
-xdut1 inp1 inn1 outp1 outn1 vocm1 ibias1 en1 vdd1 0 hatba
+xdut1 inp1 inn1 outp1 outn1 vocm1 ibias1 en1 lp vdd1 0 hatba
 
 * en rising at 100 ns
 vsupply2 vdd2 0 {vdd}
@@ -16,7 +20,7 @@ vmixp2 mixp2 0 0.9
 vmixn2 mixn2 0 0.9
 ven2 ensrc2 0 pwl(0 0 100n 0 100.2n {vdd})
 xenv2 mixp2 mixn2 ensrc2 inp2 inn2 outp2 outn2 vocm2 ibias2 en2 vdd2 0 hatba_surroundings
-xdut2 inp2 inn2 outp2 outn2 vocm2 ibias2 en2 vdd2 0 hatba
+xdut2 inp2 inn2 outp2 outn2 vocm2 ibias2 en2 lp vdd2 0 hatba
 
 * outputs held at 0 V by bench switches, released at 50 ns
 * An .ic release from a forced operating point stalls the fast-corner transient in its first picoseconds.
@@ -28,7 +32,7 @@ vhold3 hold3 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 xholdp3 outp3 hold3 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 xholdn3 outn3 hold3 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 xenv3 mixp3 mixn3 ensrc3 inp3 inn3 outp3 outn3 vocm3 ibias3 en3 vdd3 0 hatba_surroundings
-xdut3 inp3 inn3 outp3 outn3 vocm3 ibias3 en3 vdd3 0 hatba
+xdut3 inp3 inn3 outp3 outn3 vocm3 ibias3 en3 lp vdd3 0 hatba
 
 * en rising at 100 ns with the mixer at 0 V, its common mode arriving at 500 ns
 vsupply4 vdd4 0 {vdd}
@@ -36,7 +40,7 @@ vmixp4 mixp4 0 pwl(0 0 500n 0 510n 0.9)
 vmixn4 mixn4 0 pwl(0 0 500n 0 510n 0.9)
 ven4 ensrc4 0 pwl(0 0 100n 0 100.2n {vdd})
 xenv4 mixp4 mixn4 ensrc4 inp4 inn4 outp4 outn4 vocm4 ibias4 en4 vdd4 0 hatba_surroundings
-xdut4 inp4 inn4 outp4 outn4 vocm4 ibias4 en4 vdd4 0 hatba
+xdut4 inp4 inn4 outp4 outn4 vocm4 ibias4 en4 lp vdd4 0 hatba
 
 .control
 set wr_singlescale

@@ -1,10 +1,20 @@
 * HATBA bias lines
 
-.subckt hatba_bias ibias en enb vbn vbp vdd vss
+.subckt hatba_bias ibias en lp enb vbn vbp vdd vss
 
 * take the 10 uA reference
 * 10 uA, the unit of every NMOS source (5 um per 10 uA)
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* halve the reference in the low-power mode
+* With lp high a second diode equal to xref shares the 10 uA, so vbn sets 5 uA a unit and
+* every NMOS source, vbp and through them the shares and the DDA run at half current.
+* The switches sit in its drain only, where their drop costs it Vds and not current;
+* en in series keeps it off while disabled, whatever lp is.
+xhalf half ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* no DC current of their own; 0.75 V of Vgs at ss_cold on a 5 uA path
+xlpon ibias lp lpmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpen lpmid en half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * invert en
 * no DC current, minimum length

@@ -11,7 +11,7 @@ The whole amplifier, cell hatba, is drawn for xschem as xschem/hatba.sym. You pl
      - Pins
      - Direction
    * - Left
-     - ``inp``, ``inn``, ``vocm``, ``ibias``, ``en``
+     - ``inp``, ``inn``, ``vocm``, ``ibias``, ``en``, ``lp``
      - input
    * - Right
      - ``outp``, ``outn``

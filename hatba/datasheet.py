@@ -65,6 +65,7 @@ PINS = {
     "vocm": ("input", "Output common-mode reference, 0.7 V, a gate of the CMFB amplifier only"),
     "ibias": ("input", "Bias reference, 10 uA into the pin, sunk by an NMOS diode"),
     "en": ("input", "Enable, 1.8 V CMOS, high is on"),
+    "lp": ("input", "Low-power mode, 1.8 V CMOS, high halves every bias current; tie low for the full mode"),
     "vdd": ("supply", "Supply, 1.62 to 1.98 V, which also biases the deep n-well"),
     "vss": ("supply", "Ground and substrate"),
 }

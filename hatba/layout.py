@@ -67,10 +67,12 @@ UNITS = {
 FLOORPLAN = (
     ("sinks_a", ["~xfol.xm5p", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "~xfol.xm5p",
                  "xgain.xm3p", "xgain.xm3n",
-                 "xcmfb.xtailsp", "xcmfb.xtailrp", "xcmfb.xtailsn", "xcmfb.xtailrn", "xbias.xleg", "xbias.xref"]),
+                 "xcmfb.xtailsp", "xcmfb.xtailrp", "xcmfb.xtailsn", "xcmfb.xtailrn", "xbias.xleg", "xbias.xref",
+                 "xbias.xhalf"]),
     ("sinks_b", ["~xfol.xm5n", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "xfol.xm5p", "xfol.xm5n", "~xfol.xm5n",
                  "xgain.xm3n", "xgain.xm3p",
-                 "xgain.xclampp", "xgain.xclampn", "xbias.xclampn", "xbias.xinvn", "xbias.xpassn"]),
+                 "xgain.xclampp", "xgain.xclampn", "xbias.xclampn", "xbias.xinvn", "xbias.xpassn",
+                 "xbias.xlpon", "xbias.xlpen"]),
     ("followers", [("well", ["xfol.xm4p", "xfol.xm4p"]), "|", ("well", ["xfol.xm4n", "xfol.xm4n"])]),
     ("miller", ["xgain.xrzp", "xgain.xccp1", "xgain.xccp2", "|", "xgain.xccn1", "xgain.xccn2", "xgain.xrzn"]),
     ("drivers", ["~xin.xmcp", "xin.xmcp", "xin.xmcn", "xin.xmfp", "xin.xmcn", "xin.xmcp",
@@ -92,13 +94,13 @@ FLOORPLAN = (
 # drawn lying down, so that a long resistor fits a short row
 ROTATED = ("xcmfb.xdegp", "xcmfb.xdegn")
 
-PORT_SIDES = {"inp": "left", "inn": "left", "vocm": "left", "ibias": "left", "en": "left",
+PORT_SIDES = {"inp": "left", "inn": "left", "vocm": "left", "ibias": "left", "en": "left", "lp": "left",
               "outp": "right", "outn": "right", "drvp": "right", "drvn": "right",
               "vdd": "left", "vss": "left"}
 
 # Whole IP: the core, its follower straps and edge pins
 WHOLE = "hatba"
-LEFT_PINS = ("inp", "inn", "vocm", "ibias", "en")
+LEFT_PINS = ("inp", "inn", "vocm", "ibias", "en", "lp")
 RIGHT_PINS = ("outp", "outn")
 STRAPS = (("drvp", "outp"), ("drvn", "outn"))
 EDGE_STRAP = 4.0
@@ -987,7 +989,7 @@ class Layout:
                 self.track_shapes.setdefault(net, []).append((x0, y, x1))
 
     def draw_labels(self):
-        ports = ("inp", "inn", "outp", "outn", "drvp", "drvn", "vocm", "ibias", "en", "vdd", "vss")
+        ports = ("inp", "inn", "outp", "outn", "drvp", "drvn", "vocm", "ibias", "en", "lp", "vdd", "vss")
         for port in ports + PROBED:
             shapes = self.track_shapes.get(port)
             if not shapes:

@@ -973,6 +973,39 @@ def _settle_figures(args):
     return figures
 
 
+def recovery_after(time, value, edge, end, band, window=100e-9):
+    # Time from an edge until the value stays within the band of its level over the window
+    # before the next edge.
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if not (time[0] <= edge < end - window <= time[-1]):
+        raise MeasureError(f"the record does not hold {edge:.4g} s to {end:.4g} s")
+    final = float(np.mean(value[(time >= end - window) & (time <= end)]))
+    after = (time > edge) & (time <= end)
+    outside = np.flatnonzero(np.abs(value[after] - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    times = time[after]
+    if times[last] >= end - window:
+        raise MeasureError(f"the value is still {band * 1e3:.3g} mV from its level at {times[last]:.4g} s")
+    return float(times[last] - edge)
+
+
+def _mode_figures(args):
+    try:
+        edges = [float(text) for text in args.edges.split(",")]
+    except ValueError:
+        raise MeasureError(f"--edges {args.edges!r} is not a comma-separated list of times") from None
+    data = read_wrdata(args.file, [args.time, args.outp, args.outn])
+    time = data[args.time].real
+    ends = edges[1:] + [float(time[-1])]
+    worst = []
+    for index, (edge, end) in enumerate(zip(edges, ends), 1):
+        each = [recovery_after(time, data[name].real, edge, end, args.band) for name in (args.outp, args.outn)]
+        worst.append((f"edge{index}_ns", max(each) * 1e9))
+    return worst + [("mode_change_ns", max(value for _, value in worst))]
+
+
 def _hd3_figures(args):
     time, output, common = _differential(args, args.file, args.outp, args.outn)
     distortion = harmonic_distortion(time, output, args.f0, args.periods, args.start)
@@ -1118,6 +1151,12 @@ def _parser():
     loop.add_argument("--i-amp", type=float, default=1.0, help="ac amperes of iinj per side")
     loop.set_defaults(measure=_loop)
 
+    mode = commands.add_parser("mode", help="recovery of each output after each lp edge")
+    mode.add_argument("file")
+    mode.add_argument("--edges", required=True, help="lp edge times in s, comma-separated")
+    mode.add_argument("--band", type=float, default=2e-3, help="in V")
+    mode.set_defaults(measure=_mode_figures)
+
     settle = commands.add_parser("settle", help="worst 0.1%% settling of the steps")
     settle.add_argument("file")
     settle.add_argument("--steps", required=True, help="step start times in s, comma-separated")
@@ -1185,7 +1224,7 @@ def _parser():
     noise.set_defaults(measure=_noise_figures)
 
     # add shared transient options
-    for command in (settle, slew, hd3, im3, gain, level):
+    for command in (settle, slew, hd3, im3, gain, level, mode):
         command.add_argument("--time", default="time")
         command.add_argument("--outp", default="v(outp)")
         command.add_argument("--outn", default="v(outn)")

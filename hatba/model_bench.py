@@ -70,7 +70,7 @@ def leaf_core():
 
 def common_lines(header, netlist, title):
     return [f"* {title}", f".include {header}", f".include {netlist}", f".include {SURROUNDINGS}",
-            "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}"]
+            "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}", ".param lp=0", "vlp lp 0 {lp*vdd}"]
 
 
 def loop_deck(header, netlist):
@@ -79,7 +79,7 @@ def loop_deck(header, netlist):
     lines += [
         "vmixp mixp 0 dc 0.9 ac 0", "vmixn mixn 0 dc 0.9 ac 0",
         "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
-        "xdut inp inn outp outn drvp drvn vocm ibias en vdd 0 hatba_core",
+        "xdut inp inn outp outn drvp drvn vocm ibias en lp vdd 0 hatba_core",
         "vinjp drvp outp dc 0 ac 0", "vinjn drvn outn dc 0 ac 0",
         "iinjp 0 drvp dc 0 ac 0", "iinjn 0 drvn dc 0 ac 0",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -132,7 +132,7 @@ def step_deck(header, netlist):
         f"vmixn mixn 0 pwl(0 {STEP_HIGH} {t1} {STEP_HIGH} {t1 + 1e-9} {STEP_LOW} "
         f"{t2} {STEP_LOW} {t2 + 1e-9} {STEP_HIGH})",
         "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
-        "xdut inp inn outp outn vocm ibias en vdd 0 hatba",
+        "xdut inp inn outp outn vocm ibias en lp vdd 0 hatba",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save v(outp) v(outn) v(xdut.xcore.o2p) v(xdut.xcore.o2n)",
         f"tran 0.05n {STEP_END} 0 0.05n",
@@ -148,7 +148,7 @@ def leaf_lines(header, netlist, title):
     lines += [
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
         "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
-        "xdut inp inn outp outn outp outn vocm ibias en vdd 0 hatba_core_leaves",
+        "xdut inp inn outp outn outp outn vocm ibias en lp vdd 0 hatba_core_leaves",
     ]
     return lines
 

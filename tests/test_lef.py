@@ -9,7 +9,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 def test_ports_follow_the_subcircuit():
     print("lef: the pins are the ports of .subckt hatba, in order")
-    assert lef.ports(CELLS / "hatba.spice") == ["inp", "inn", "outp", "outn", "vocm", "ibias", "en", "vdd", "vss"]
+    assert lef.ports(CELLS / "hatba.spice") == ["inp", "inn", "outp", "outn", "vocm", "ibias", "en", "lp", "vdd", "vss"]
 
 
 def test_script_makes_only_the_ports(tmp_path):

@@ -979,7 +979,7 @@ RUN_DECK = """\
 {whole}
 {core}
 xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings
-xdut inp inn outp outn vocm ibias en vdd 0 hatba
+xdut inp inn outp outn vocm ibias en lp vdd 0 hatba
 .control
 noise v(outp,outn) vmixp lin 1 1e6 1e6 1
 wrdata noise.dat all
@@ -989,8 +989,8 @@ wrdata noise.dat all
 
 
 WHOLE = """\
-.subckt hatba inp inn outp outn vocm ibias en vdd vss
-xcore inp inn outp outn outp outn vocm ibias en vdd vss hatba_core
+.subckt hatba inp inn outp outn vocm ibias en lp vdd vss
+xcore inp inn outp outn outp outn vocm ibias en lp vdd vss hatba_core
 .ends hatba"""
 WHOLE_FEEDBACK = {
     "xdut.x0": ("vxp", "inp"),
@@ -1106,7 +1106,7 @@ def test_feedback_resistors_reject(tmp_path):
     with pytest.raises(MeasureError, match="defines no hatba_core"):
         found_feedback(deck)
     cells.write_text(text)
-    deck.write_text(deck.read_text().replace(".control", "xdut2 inp inn o2 o3 vocm ibias en vdd 0 hatba\n.control"))
+    deck.write_text(deck.read_text().replace(".control", "xdut2 inp inn o2 o3 vocm ibias en lp vdd 0 hatba\n.control"))
     with pytest.raises(MeasureError, match="2 instances of hatba_core"):
         found_feedback(deck)
 

@@ -33,6 +33,9 @@ T {ibias} -95 36 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=en dir=in}
 L 4 -120 60 -100 60 {}
 T {en} -95 56 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=lp dir=in}
+L 4 -120 80 -100 80 {}
+T {lp} -95 76 0 0 0.2 0.2 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 L 4 0 -120 0 -100 {}
 T {vdd} -9 -95 0 0 0.2 0.2 {}

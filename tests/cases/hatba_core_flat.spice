@@ -1,6 +1,6 @@
 * Flat hatba_core in Magic's form
 
-.subckt hatba_core inp inn outp outn drvp drvn vocm ibias en vdd vss
+.subckt hatba_core inp inn outp outn drvp drvn vocm ibias en lp vdd vss
 X0 vxp inp vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 X1 o1p vxp xin_tail vss sky130_fd_pr__nfet_01v8_lvt ad=1.392 pd=10.58 as=1.392 ps=10.58 w=8 l=1
 X2 xfb_fbp vxp vss sky130_fd_pr__res_high_po w=2.85 l=7.5

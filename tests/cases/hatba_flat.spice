@@ -1,6 +1,6 @@
 * Flat hatba in Magic's form, the core's inner nets as xcore_n
 
-.subckt hatba inp inn outp outn vocm ibias en vdd vss
+.subckt hatba inp inn outp outn vocm ibias en lp vdd vss
 X0 xcore_vxp inp vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 X1 xcore_o1p xcore_vxp xcore_xin_tail vss sky130_fd_pr__nfet_01v8_lvt ad=1.392 pd=10.58 as=1.392 ps=10.58 w=8 l=1
 X2 xcore_xfb_fbp xcore_vxp vss sky130_fd_pr__res_high_po w=2.85 l=7.5
