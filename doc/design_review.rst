@@ -197,3 +197,28 @@ With the specification met on the extracted core, the plan's section beyond the 
      - minor
      - The im3, psrr, cmrr and slew benches joined CI; the compression and common-mode sweeps and the mismatch rejection are make targets recorded in runs/. CPU time of each new bench was measured.
      - runs/bench_cpu.md; ``make compression``, ``make cm-range`` and ``make rejection``.
+
+Review of the low-power mode
+----------------------------
+
+The low-power mode was read once against the bias block and the recorded runs before it was built; it found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - A second ibias diode joined through a minimum switch in its gate and drain path drops about 27 mV at ss_cold, so every mirror would run at 65% rather than 50%, and a power ratio checked only at tt would miss it.
+     - minor
+     - The second diode's gate sits on the ibias node, and its two switches (lp and en) sit in its drain only, so their drop costs it Vds and not current. The supply power of both modes comes from one bench at every corner, and its ratio is held to 55% or less.
+     - modes bench at every corner (lp_power_ratio row, 47.1 to 48.4% by ``signoff sim signoff/hatba.toml modes`` on the extracted IP); the planted fault lp_always_on, caught by that row.
+   * - 34
+     - In the low-power mode the feedback string's current does not halve while the follower's bias does, so the follower's share of HD3 grows, most at ff_hot.
+     - minor
+     - The mode's HD3 row runs at ff_hot as well as ss_cold and ss_hot.
+     - hd3_half bench with lp high at ss_cold, ss_hot and ff_hot (lp_hd3 row, worst -54.7 dBc at ff_hot by ``signoff sim``).

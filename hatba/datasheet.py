@@ -89,6 +89,16 @@ LABELS = {
     "dda_headroom": "Least vds - vdsat in the CMFB amplifier at full swing",
     "startup_common_mode": "Settled output distance from vocm after start-up",
     "disabled_current": "Supply current with en low",
+    "lp_dm_phase_margin": "Low-power mode: differential loop phase margin",
+    "lp_cm_phase_margin": "Low-power mode: common-mode loop phase margin",
+    "lp_bandwidth": "Low-power mode: closed-loop -3 dB bandwidth",
+    "lp_settling": "Low-power mode: 0.1% settling of a 0.8 V step",
+    "lp_hd3": "Low-power mode: HD3 at 0.8 Vppd and 2.5 MHz",
+    "lp_gain": "Low-power mode: gain at 1 MHz and 0.8 Vppd",
+    "lp_startup": "Low-power mode: start-up time",
+    "lp_startup_common_mode": "Low-power mode: settled output distance from vocm after start-up",
+    "lp_power_ratio": "Low-power mode: supply power against the full mode's",
+    "mode_change": "Recovery of each output after an lp edge",
     "psrr_cm": "Output common mode per volt of vdd at 1 MHz",
     "psrr_dm": "Differential output per volt of vdd at 1 MHz",
     "cmrr": "Differential output per volt of input common mode at 1 MHz",
@@ -191,9 +201,13 @@ def read_values(path, corners):
             raise DatasheetError(f"{path}:{number}: {name} is {value}")
         corner, _, note = (part.strip() for part in where.partition(","))
         sample = re.fullmatch(r"(\w+) sample (\d+)", corner)
+        setting = re.fullmatch(r"(\w+) (\w+=\S+(?: \w+=\S+)*)", corner)
         if sample:
             # a row judged on every mismatch sample lists each one
             corner, note = sample.group(1), f"sample {sample.group(2)}"
+        elif setting:
+            # a row judged at set parameters, such as lp, names them
+            corner, note = setting.group(1), setting.group(2)
         if corner not in corners:
             raise DatasheetError(f"{path}:{number}: {where!r} names no corner of {', '.join(corners)}")
         values.setdefault(name, []).append(Value(corner, note, value, unit, netlist))
@@ -367,6 +381,15 @@ def signoff_row(spec, entry, values, table, corners):
     cells = {corner: "" for corner in corners}
     tags = {}
     found = values.get(name, [])
+    if entry.get("at"):
+        # several settings at one corner keep the worst, one keeps its own note
+        pick = max if "max" in entry else min
+        kept = []
+        for corner in dict.fromkeys(value.corner for value in found):
+            here = [value for value in found if value.corner == corner]
+            worst = pick(here, key=lambda value: value.value)
+            kept.append(worst._replace(note=f"worst of {len(here)} settings" if len(here) > 1 else worst.note))
+        found = kept
     samples = [value for value in found if value.note.startswith("sample ")]
     if samples:
         # keep the worst sample of each corner, against the row's own limit

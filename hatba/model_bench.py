@@ -69,8 +69,9 @@ def leaf_core():
 
 
 def common_lines(header, netlist, title):
-    return [f"* {title}", f".include {header}", f".include {netlist}", f".include {SURROUNDINGS}",
-            "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}", ".param lp=0", "vlp lp 0 {lp*vdd}"]
+    # lp defaults low ahead of the header, whose own value wins where a row sets it
+    return [f"* {title}", ".param lp=0", f".include {header}", f".include {netlist}", f".include {SURROUNDINGS}",
+            "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}", "vlp lp 0 {lp*vdd}"]
 
 
 def loop_deck(header, netlist):

@@ -26,31 +26,39 @@ def log(message):
     print(f"model record: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(corner, out):
-    # one corner, one thread for each ngspice run
+# the low-power mode's runs are named as signoff names a run with lp set
+LOW_POWER = "_lp_1.0"
+
+
+def simulate(corner, out, low_power=False):
+    # one corner in one mode, one thread for each ngspice run
     # signoff owns its --out folder, so the log sits beside it
-    folder = out / corner
+    name = corner + (LOW_POWER if low_power else "")
+    folder = out / name
     out.mkdir(parents=True, exist_ok=True)
     arguments = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "-j", "1", "--out", str(folder)]
-    log(f"{corner}: started")
-    with open(out / f"{corner}.log", "w") as output:
+    if low_power:
+        arguments += ["--at", "lp=1"]
+    log(f"{name}: started")
+    with open(out / f"{name}.log", "w") as output:
         finished = subprocess.run(arguments, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-    log(f"{corner}: signoff sim exited {finished.returncode}")
+    log(f"{name}: signoff sim exited {finished.returncode}")
     return finished.returncode
 
 
-def read_corner(corner, out, commit):
-    folder = out / corner / "spec"
-    path = folder / "model" / corner / "model.json"
+def read_corner(corner, out, commit, low_power=False):
+    name = corner + (LOW_POWER if low_power else "")
+    folder = out / name / "spec"
+    path = folder / "model" / name / "model.json"
     if not path.is_file():
-        raise RecordError(f"{corner}: the model bench wrote no {path}")
+        raise RecordError(f"{name}: the model bench wrote no {path}")
     record = json.loads(path.read_text())
     try:
-        hd3 = values(read_figures(folder / "hd3" / corner), "hd3_dbc")[-1]
-        im3 = values(read_figures(folder / "im3" / corner), "im3_dbc")[-1]
-        noise = values(read_figures(folder / "noise" / corner), "en_nv")[-1]
+        hd3 = values(read_figures(folder / "hd3" / name), "hd3_dbc")[-1]
+        im3 = values(read_figures(folder / "im3" / name), "im3_dbc")[-1]
+        noise = values(read_figures(folder / "noise" / name), "en_nv")[-1]
     except CrossingError as error:
-        raise RecordError(f"{corner}: {error}") from None
+        raise RecordError(f"{name}: {error}") from None
     record["revision"] = commit
     record["transistor"]["hd3_dbc"] = hd3
     record["transistor"]["im3_dbc"] = im3
@@ -69,7 +77,33 @@ def _settled(record, key, flag):
     return text if record["figures"][flag] else f"{text} or more (window)"
 
 
-def markdown(records, commit):
+def low_power_section(records):
+    # the same comparison with lp high, which no row holds
+    lines = [
+        "",
+        "## Low-power mode",
+        "",
+        "The same benches with lp high (`--at lp=1`), the model fitted from those runs. No row holds the model "
+        "in this mode.",
+        "",
+        "| Corner | Settling, model / extracted (ns) | Difference (%) | dm crossover (MHz), model / extracted "
+        "| dm margin (deg), model / extracted | HD3 (dBc), model / extracted | IM3 (dBc), model / extracted |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, record in records.items():
+        figures, transistor = record["figures"], record["transistor"]
+        error = figures.get("settle_error_pct", math.nan)
+        lines.append(
+            f"| {corner} | {_settled(record, 't_model_ns', 'model_settled')} / "
+            f"{_settled(record, 't_transistor_ns', 'transistor_settled')} | {_number(error)} | "
+            f"{_number(figures['dm_crossover_mhz'])} / {_number(transistor['dm_crossover_mhz'])} | "
+            f"{_number(figures['dm_pm_deg'])} / {_number(transistor['dm_pm_deg'])} | "
+            f"{_number(figures['hd3_dbc'])} / {_number(transistor['hd3_dbc'])} | "
+            f"{_number(figures['im3_dbc'])} / {_number(transistor['im3_dbc'])} |")
+    return lines
+
+
+def markdown(records, commit, low_power=None):
     lines = [
         "# Behavioural model against the transistors",
         "",
@@ -165,7 +199,10 @@ def markdown(records, commit):
         cells = [_number(figures[key], 4) for key in
                  ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz", "slew_v_per_us")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "A negative zero lies in the right half-plane. The slew rate is differential, at the output.", ""]
+    lines += ["", "A negative zero lies in the right half-plane. The slew rate is differential, at the output."]
+    if low_power:
+        lines += low_power_section(low_power)
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -186,17 +223,18 @@ def main(argv=None):
         return 1
 
     # run the corners, a few at a time
+    runs = [(corner, mode) for mode in (False, True) for corner in corners]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        codes = dict(zip(corners, pool.map(lambda corner: simulate(corner, out), corners)))
+        codes = dict(zip(runs, pool.map(lambda run: simulate(run[0], out, run[1]), runs)))
 
-    # gather every corner, failing on any that gave nothing
-    records = {}
+    # gather every corner in both modes, failing on any that gave nothing
+    records, low_power = {}, {}
     failed = []
-    for corner in corners:
+    for corner, mode in runs:
         try:
-            records[corner] = read_corner(corner, out, commit)
+            (low_power if mode else records)[corner] = read_corner(corner, out, commit, mode)
         except (OSError, ValueError, KeyError, RecordError) as error:
-            failed.append(f"{corner}: {error}")
+            failed.append(f"{corner}{LOW_POWER if mode else ''}: {error}")
     if failed:
         for line in failed:
             print(f"model record: {line}", file=sys.stderr)
@@ -208,11 +246,15 @@ def main(argv=None):
     for corner, record in records.items():
         record["note"] = "generated by hatba/model_record.py from the model bench"
         (record_folder / "model" / f"{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
-    (record_folder / "model.md").write_text(markdown(records, commit))
+    for corner, record in low_power.items():
+        record["note"] = "generated by hatba/model_record.py from the model bench with lp high"
+        (record_folder / "model" / f"{corner}_lp.json").write_text(json.dumps(record, indent=1) + "\n")
+    (record_folder / "model.md").write_text(markdown(records, commit, low_power))
     log(f"wrote {record_folder / 'model.md'}")
     missed = [corner for corner, record in records.items()
               if not record["figures"].get("settle_error_pct", math.nan) <= SETTLING_LIMIT]
-    if missed or any(codes[corner] != 0 for corner in corners):
+    # the low-power runs hold no model row, so only a run that gave nothing fails them
+    if missed or any(code != 0 for (corner, mode), code in codes.items() if not mode):
         log(f"settling agreement missed at {', '.join(missed)}" if missed else "a signoff sim run failed")
         return 1
     return 0
