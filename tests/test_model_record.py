@@ -80,3 +80,20 @@ def test_record_has_the_im3_table(tmp_path):
     assert "| Corner | IM3 (dBc), model | IM3 (dBc), extracted |" in table
     assert "| tt | -41.7 | -47.3 |" in table
     assert "| ss_hot | -38.3 | -47.3 |" in table
+
+
+def test_low_power_runs_are_read_and_recorded(tmp_path):
+    print("model record: the lp runs are read from their own folders and get a section of their own")
+    write_corner(tmp_path, "tt", LOGS)
+    write_corner(tmp_path, "tt" + model_record.LOW_POWER, LOGS)
+    full = model_record.read_corner("tt", tmp_path, "abc123")
+    low = model_record.read_corner("tt", tmp_path, "abc123", low_power=True)
+    low["figures"]["settle_error_pct"] = 35.7
+    text = model_record.markdown({"tt": full}, "abc123", {"tt": low})
+    section = text.split("## Low-power mode", 1)[1]
+    assert "--at lp=1" in section and "| tt |" in section and "35.7" in section
+    assert "## Low-power mode" not in model_record.markdown({"tt": full}, "abc123")
+
+    print("model record: a missing lp run fails")
+    with pytest.raises(RecordError, match="ss_hot_lp"):
+        model_record.read_corner("ss_hot", tmp_path, "abc123", low_power=True)

@@ -62,6 +62,24 @@ Eleven rows of the project's own hold the cases that were found on the plan, the
 | Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 55.6 V/us | ss_cold | extracted |
 | Recovery to 0.1% from twice full scale | 100 ns or less | 83.5 ns | ss_cold | extracted |
 
+The low-power mode (lp high) has rows of its own, which hold the specification's rows at half the frequency. Its figures come from `signoff run signoff/hatba.toml` on revision d324493, on the whole IP's extraction, with lp set by each row:
+
+| Row, lp high | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Differential loop phase margin | 50 deg or more | 58.5 deg | ff_hot | extracted |
+| Common-mode loop phase margin | 45 deg or more | 52.1 deg | ff_hot | extracted |
+| Closed-loop -3 dB bandwidth | 12.5 MHz or more | 41.3 MHz | ss_cold | extracted |
+| 0.1% settling of a 0.8 V step | 120 ns or less | 55.4 ns | ff_hot | extracted |
+| HD3 at 0.8 Vppd and 2.5 MHz (ss_cold, ss_hot, ff_hot) | -50 dBc or less | -54.7 dBc | ff_hot | extracted |
+| Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | extracted |
+| Start-up time | 2000 ns or less | 439 ns | ss_cold | extracted |
+| Settled output distance from vocm after start-up | 20 mV or less | 6.6 mV | ss_cold | extracted |
+| Supply power against the full mode's | 55% or less | 48.4% | ss_hot | extracted |
+| Recovery of each output after an lp edge, enabled | 1000 ns or less | 152 ns | ss_cold | extracted |
+| Supply current with en low, both modes | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
+
+The planted fault of the mode (the second ibias diode wired past its switches, so that it halves the currents in the full mode too) is caught by the power ratio.
+
 IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.8 to -57.5 dBc over the corners, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA. The sweeps that CI does not run give an output swing at 1 dB of compression of 2.16 Vppd at ss_cold and 3.03 Vppd at ff_hot, and a mixer common-mode range for a gain within 1% of two from 0.818 V (ss_cold) and 0.647 V (ff_hot) up to at least 1.4 V (runs/compression.md and runs/cm_range.md, extracted). Over 30 mismatch samples at tt (`make rejection`, runs/rejection.md) the worst rejection from vdd to the differential output is -61.5 dB at 1 MHz and from the mixer common mode -38.9 dB.
 
 The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
