@@ -413,7 +413,9 @@ def signoff_row(spec, entry, values, table, corners):
         elif value.netlist == "configured":
             folder = spec / bench / value.corner
             if not folder.is_dir():
-                folder = spec / bench / f"{value.corner}_sample_1"
+                # runs at set parameters or on samples are named after their corner
+                named = sorted((spec / bench).glob(f"{value.corner}_*"))
+                folder = named[0] if named else spec / bench / f"{value.corner}_sample_1"
             tag = netlist_tag(folder)
         else:
             raise DatasheetError(f"{spec / 'values.csv'}: {name} has the netlist {value.netlist!r}")
