@@ -26,3 +26,5 @@ The im3 row was measured later in the same way, on revision 405c5bd (the degener
 The psrr, cmrr and slew rows were measured on revision 0eb7e9c with `-j 2`, one command at a time, on the extracted core. The psrr and cmrr benches each feed a row of 30 mismatch samples, which `signoff sim` runs at whichever corner --corner names, so each of their cells holds 30 samples, and the psrr cells also hold the run without mismatch that the psrr_cm row judges. A sample costs about 2 s because the ac sweep is short. `signoff run` takes those samples at tt only. The slew bench is one 300 ns transient at each corner.
 
 With the whole IP drawn and the psrr, cmrr and slew benches in CI, `.ci/run` on a clean clone of revision b62f4b8 with an empty HOME took 604 s of wall time on the 8-core machine, unit tests, both sign-off runs with their faults and the agreement check included. The psrr, cmrr and slew rows above were measured on the core's extraction (revision 0eb7e9c), before the benches that place hatba simulated the whole IP's extraction; they were not measured again.
+
+With the low-power mode's rows (the loop, ac, settle, function, startup and hd3_half benches run again with lp high, and the modes, mode_change and disabled benches in both modes), `.ci/run` on a clean clone of revision 6b6acd5 with an empty HOME took 1004 s of wall time, of which the spec check of signoff/hatba.toml took 630 s and its four faults 187 s. The CPU time of each new bench was not measured on its own.
