@@ -714,6 +714,14 @@ def im3_plot(transistors, tags, corners, models, limit):
     return finish(figure)
 
 
+def row_figures(values, name, spec):
+    # each corner's figure of a row that a plot marks, which must exist
+    found = {value.corner: value.value for value in values.get(name, [])}
+    if not found:
+        raise DatasheetError(f"{spec / 'values.csv'}: no {name.upper()} figure")
+    return found
+
+
 def run_figures(folder, names):
     # the figures that a bench's deck printed, each exactly once
     text = read_text(Path(folder) / "run.log")
@@ -940,9 +948,7 @@ def _generate(signoff, core, model, spec, datasheet, images, ac, revision, root,
 
     log("plotting HD3")
     hd3 = by_name["hd3"]
-    transistors = {value.corner: value.value for value in values.get("hd3", [])}
-    if not transistors:
-        raise DatasheetError(f"{spec / 'values.csv'}: no HD3 figure")
+    transistors = row_figures(values, "hd3", spec)
     pngs["hd3"] = hd3_plot(transistors, hd3.tags, corners, models, limits["hd3"]["max"])
     model_part = "The model was not run for this datasheet, so its lines are not shown."
     if models is not None:
@@ -956,9 +962,7 @@ def _generate(signoff, core, model, spec, datasheet, images, ac, revision, root,
     im3 = by_name.get("im3")
     if im3 is None:
         raise DatasheetError("the configuration has no row im3")
-    transistors = {value.corner: value.value for value in values.get("im3", [])}
-    if not transistors:
-        raise DatasheetError(f"{spec / 'values.csv'}: no IM3 figure")
+    transistors = row_figures(values, "im3", spec)
     pngs["im3"] = im3_plot(transistors, im3.tags, corners, models, limits["im3"]["max"])
     model_part = "The model was not run for this datasheet, so its lines are not shown."
     if models is not None:

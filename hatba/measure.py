@@ -512,11 +512,14 @@ def _settle(t, v, t_step, band, min_step, t_end):
                            f"before {t_end:.4g} s, it never settles in this record")
     last = np.flatnonzero(outside)[-1]
 
-    # interpolate the entry into the band
+    return _band_entry(times, deviation, tolerance, last) - t_step, step
+
+
+def _band_entry(times, deviation, tolerance, last):
+    # interpolate the entry into the band after the last sample outside it
     edge = math.copysign(tolerance, deviation[last])
     fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    entry = times[last] + fraction * (times[last + 1] - times[last])
-    return entry - t_step, step
+    return times[last] + fraction * (times[last + 1] - times[last])
 
 
 def settling_time(t, v, t_step, band=1e-3, min_step=1e-3, t_end=None):
@@ -619,11 +622,7 @@ def recovery_time(t, v, t_release, band=1e-3, t_end=None):
                            f"last 5% before {times[-1]:.4g} s, it never recovers in this record")
     last = np.flatnonzero(outside)[-1]
 
-    # interpolate the entry into the band
-    edge = math.copysign(tolerance, deviation[last])
-    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    entry = times[last] + fraction * (times[last + 1] - times[last])
-    return entry - t_release
+    return _band_entry(times, deviation, tolerance, last) - t_release
 
 
 # Start-up

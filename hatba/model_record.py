@@ -72,6 +72,10 @@ def _number(value, digits=3):
     return f"{value:.{digits}g}" if math.isfinite(value) else str(value)
 
 
+def _pair(record, key):
+    return f"{_number(record['figures'][key])} / {_number(record['transistor'][key])}"
+
+
 def _settled(record, key, flag):
     text = _number(record["figures"][key])
     return text if record["figures"][flag] else f"{text} or more (window)"
@@ -91,15 +95,11 @@ def low_power_section(records):
         "|---|---|---|---|---|---|---|",
     ]
     for corner, record in records.items():
-        figures, transistor = record["figures"], record["transistor"]
-        error = figures.get("settle_error_pct", math.nan)
-        lines.append(
-            f"| {corner} | {_settled(record, 't_model_ns', 'model_settled')} / "
-            f"{_settled(record, 't_transistor_ns', 'transistor_settled')} | {_number(error)} | "
-            f"{_number(figures['dm_crossover_mhz'])} / {_number(transistor['dm_crossover_mhz'])} | "
-            f"{_number(figures['dm_pm_deg'])} / {_number(transistor['dm_pm_deg'])} | "
-            f"{_number(figures['hd3_dbc'])} / {_number(transistor['hd3_dbc'])} | "
-            f"{_number(figures['im3_dbc'])} / {_number(transistor['im3_dbc'])} |")
+        error = record["figures"].get("settle_error_pct", math.nan)
+        cells = [f"{_settled(record, 't_model_ns', 'model_settled')} / "
+                 f"{_settled(record, 't_transistor_ns', 'transistor_settled')}", _number(error)]
+        cells += [_pair(record, key) for key in ("dm_crossover_mhz", "dm_pm_deg", "hd3_dbc", "im3_dbc")]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -144,9 +144,7 @@ def markdown(records, commit, low_power=None):
         "|---|---|---|---|---|",
     ]
     for corner, record in records.items():
-        model, transistor = record["figures"], record["transistor"]
-        cells = [f"{_number(model[key])} / {_number(transistor[key])}"
-                 for key in ("dm_crossover_mhz", "dm_pm_deg", "cm_crossover_mhz", "cm_pm_deg")]
+        cells = [_pair(record, key) for key in ("dm_crossover_mhz", "dm_pm_deg", "cm_crossover_mhz", "cm_pm_deg")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += [
         "",
