@@ -22,29 +22,29 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run of revision b0fbc28 (`signoff run` on both configurations, as `make signoff` runs them, after `make draw`), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on the whole IP, hatba, as drawn and extracted flat by `signoff` with its capacitance (`parasitics = "c"`), inside the test surroundings; the loop, ac and model benches place hatba_core with the straps as wires, on the core's own extraction, because they reach nodes inside it. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
+The figures below come from the sign-off run inside `.ci/run` on a clean clone of revision 6b6acd5 (`make signoff`, which draws both cells, builds the LEF and runs `signoff run` on both configurations), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on the whole IP, hatba, as drawn and extracted flat by `signoff` with its capacitance (`parasitics = "c"`), inside the test surroundings; the loop, ac and model benches place hatba_core with the straps as wires, on the core's own extraction, because they reach nodes inside it. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Differential loop phase margin | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
-| Common-mode loop phase margin | 45 deg or more | 59.5 deg | ff_hot | 59.5 to 82.3 | extracted |
-| Closed-loop -3 dB bandwidth | 25 MHz or more | 51.3 MHz | ss_hot | 51.3 to 177.0 | extracted |
+| Differential loop phase margin | 50 deg or more | 63.8 deg | ff_hot | 63.8 to 85.7 | extracted |
+| Common-mode loop phase margin | 45 deg or more | 59.2 deg | ff_hot | 59.2 to 82.0 | extracted |
+| Closed-loop -3 dB bandwidth | 25 MHz or more | 51.4 MHz | ss_hot | 51.4 to 176.8 | extracted |
 | 0.1% settling of a 0.8 V step | 60 ns or less | 32.5 ns | ss_hot | 13.9 to 32.5 | extracted |
 | Open-loop DC gain | 60 dB or more | 64.1 dB | ff_hot | 64.1 to 67.0 | extracted |
 | HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -54.3 dBc | ss_cold | -56.7 to -54.3 | extracted |
 | Supply power | 4.7 mW or less | 3.71 mW | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | 1.995 to 1.997 | extracted |
-| Start-up time | 1000 ns or less | 495 ns | ss_cold | 383 to 495 | extracted |
+| Start-up time | 1000 ns or less | 495 ns | ss_cold | 388 to 495 | extracted |
 | Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.72 to 14.2 | extracted, .noise estimate |
-| Input offset sigma (stretch) | 3 mV or less | 1.99 mV | tt, 30 samples | | extracted |
-| Model settling agreement | 15% or less | 11.5% | ff_hot | 0.32 to 11.5 | model against extracted |
-| Core area | | 26,144 um2 (174.4 by 149.9 um) | | | layout |
-| Whole IP area, hatba | | 30,260 um2 (199.2 by 151.9 um) | | | layout |
+| Input offset sigma (stretch) | 3 mV or less | 1.46 mV | tt, 30 samples | | extracted |
+| Model settling agreement | 15% or less | 11.7% | ff_hot | 0.66 to 11.7 | model against extracted |
+| Core area | | 26,284 um2 (174.4 by 150.7 um) | | | layout |
+| Whole IP area, hatba | | 30,603 um2 (200.4 by 152.7 um) | | | layout |
 | DRC of hatba_core and hatba, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
 | LVS against cells/hatba_core.spice and cells/hatba.spice | match | matched | | | layout |
 | LEF abstract lef/hatba.lef against the drawn hatba, and equal to the one just built | pass | pass | | | layout |
-| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 63.9 deg | ff_hot | 63.9 to 85.7 | extracted |
+| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 63.8 deg | ff_hot | 63.8 to 85.7 | extracted |
 
 Eleven rows of the project's own hold the cases that were found on the plan, the linearity near the band edge and the figures of an ADC driver:
 
@@ -55,14 +55,14 @@ Eleven rows of the project's own hold the cases that were found on the plan, the
 | Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 83.4 mV | ss_cold | DC sweep of the schematic blocks |
 | Settled output distance from vocm after start-up | 20 mV or less | 16.0 mV | ss_cold | extracted |
 | Supply current with en low | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
-| Differential phase margin predicted by the model | 50 deg or more | 61.7 deg | ff_hot | model |
-| vdd to output common mode at 1 MHz | -20 dB or less | -22.9 dB | ss_hot | extracted |
-| vdd to differential output at 1 MHz, 30 mismatch samples | -50 dB or less | -64.1 dB | tt, worst sample | extracted |
-| Mixer common mode to differential output at 1 MHz, 30 mismatch samples | -30 dB or less | -37.2 dB | tt, worst sample | extracted |
-| Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 55.6 V/us | ss_cold | extracted |
-| Recovery to 0.1% from twice full scale | 100 ns or less | 83.5 ns | ss_cold | extracted |
+| Differential phase margin predicted by the model | 50 deg or more | 61.6 deg | ff_hot | model |
+| vdd to output common mode at 1 MHz | -20 dB or less | -23.0 dB | ss_hot | extracted |
+| vdd to differential output at 1 MHz, 30 mismatch samples | -50 dB or less | -59.8 dB | tt, worst sample | extracted |
+| Mixer common mode to differential output at 1 MHz, 30 mismatch samples | -30 dB or less | -35.9 dB | tt, worst sample | extracted |
+| Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 55.5 V/us | ss_cold | extracted |
+| Recovery to 0.1% from twice full scale | 100 ns or less | 83.1 ns | ss_cold | extracted |
 
-The low-power mode (lp high) has rows of its own, which hold the specification's rows at half the frequency. Its figures come from `signoff run signoff/hatba.toml` on revision d324493, on the whole IP's extraction, with lp set by each row:
+The low-power mode (lp high) has rows of its own, which hold the specification's rows at half the frequency. Its figures come from the same sign-off run of revision 6b6acd5, on the whole IP's extraction, with lp set by each row (`signoff run` on revision d324493 gave the same figures):
 
 | Row, lp high | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
