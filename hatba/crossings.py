@@ -28,7 +28,7 @@ DIAGNOSTICS = (
 )
 
 Crossing = namedtuple("Crossing", "name process vdd temp passives")
-Row = namedtuple("Row", "name figure min max unit corners stretch about", defaults=("",))
+Row = namedtuple("Row", "name figure min max unit corners stretch about at", defaults=("", False))
 Result = namedtuple("Result", "value status")
 
 CROSSINGS = (
@@ -102,7 +102,7 @@ def rows(tables):
                 raise CrossingError(f"row {name} has neither min nor max")
             found.append(Row(name, figure, entry.get("min"), entry.get("max"), entry.get("unit", ""),
                              tuple(entry.get("corners", ())), bool(entry.get("stretch", False)),
-                             entry.get("about", "")))
+                             entry.get("about", ""), bool(entry.get("at"))))
     if not found:
         raise CrossingError("the configuration holds no [[spec]] rows")
     return found
@@ -110,7 +110,9 @@ def rows(tables):
 
 def bench_rows(all_rows, benches=BENCHES):
     # A row held at fewer corners is left out where another row holds its figure at every corner.
-    chosen = [row for row in all_rows if row.figure.split(".")[0] in benches]
+    # A row set at parameters, such as the low-power mode's, is left out too, because each
+    # crossing runs its benches at their defaults.
+    chosen = [row for row in all_rows if row.figure.split(".")[0] in benches and not row.at]
     everywhere = {row.figure for row in chosen if not row.corners}
     return [row for row in chosen if not row.corners or row.figure not in everywhere]
 
@@ -326,7 +328,8 @@ def record(crossings, chosen, judged, kind, commit, config_path, out, jobs=3, sk
         f"It writes {config_path}, which includes {CONFIG} with its locked limits and benches "
         "and adds the crossings as corners. Each crossing then runs")
     lines += ["", "    " + " ".join(command(config_path, "CROSSING", out)), ""]
-    sentence = f"with at most {jobs} crossings at a time and one thread for each ngspice run."
+    sentence = (f"with at most {jobs} crossings at a time and one thread for each ngspice run, every bench at its "
+                "default parameters, so the rows set at parameters (those of the low-power mode) are not judged here.")
     if skipped:
         names = ", ".join(skipped[:-1]) + " and " + skipped[-1] if len(skipped) > 1 else skipped[0]
         sentence += f" The {names} {'benches were' if len(skipped) > 1 else 'bench was'} not run."

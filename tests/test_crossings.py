@@ -208,3 +208,10 @@ def test_run_with_no_output_fails_everything(tmp_path):
     judged = crossings.collect("build", crossing, [BANDWIDTH], (("settle.out_cm_v", "V"),), tmp_path)
     assert all(isinstance(result, str) and "values.csv" in result for result in judged.values())
     assert set(judged) == {"bandwidth", "settle.out_cm_v"}
+
+
+def test_rows_at_parameters_are_left_out():
+    print("crossings: a row set at parameters is not judged, as the crossings run benches at their defaults")
+    plain = crossings.Row("dm_phase_margin", "loop.dm_pm_deg", 50, None, "deg", (), False, "")
+    set_at = crossings.Row("lp_dm_phase_margin", "loop.dm_pm_deg", 50, None, "deg", (), False, "", True)
+    assert crossings.bench_rows([plain, set_at]) == [plain]
