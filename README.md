@@ -88,7 +88,7 @@ The model bench lists the schematic leaf blocks beside the extracted core, becau
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
-`make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted core of revision 1292b7c. Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work), where the driver sits 7 mV into triode at the 0.9 V peak; runs/hd3_fs_cold.md records the cause and the attempts, of which the one taken to the extracted core (wider followers) failed the model settling row and was reverted. The worst HD3 of the other crossings is -55.3 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
+`make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted IP of revision 994bb28, with every bench at its defaults (lp low). Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work), where the driver sits 7 mV into triode at the 0.9 V peak; runs/hd3_fs_cold.md records the cause and the attempts, of which the one taken to the extracted core (wider followers) failed the model settling row and was reverted. The worst HD3 of the other crossings is -55.2 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
 
 `make compression` and `make cm-range` characterise the extracted core at ss_cold and ff_hot. The first steps the mixer's 1 MHz amplitude and finds the output level at which the gain has fallen 1 dB, and the second sweeps the mixer's common mode at 0.8 Vppd out and finds where the gain leaves 1.98 to 2.02. Each interpolates between its steps, and its record gives the steps on either side.
 
