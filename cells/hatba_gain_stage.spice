@@ -27,6 +27,18 @@ xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
 xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 
+* differential damper across o2
+* Above the pole split the Miller branch makes o2 inductive, and at ss_cold (Rz highest) o2 rings
+* near 200 MHz with Q near 2.3 in the loop. 2 x 2k and 0.25 pF in series, 2k and 0.5 pF to a
+* virtual ground on each side, load o2 with about 0.25 mS there and little near the crossover,
+* so the gain margin at ss_cold goes from 7.9 to 10.7 dB. A heavier damper costs phase margin with lp high.
+* Differential only, as the common-mode loop has 12 dB of gain margin or more without it. The two
+* capacitor units face opposite ways, so each side carries one bottom plate.
+xrdp o2p dp vss sky130_fd_pr__res_high_po w=2.85 l=16
+xrdn o2n dn vss sky130_fd_pr__res_high_po w=2.85 l=16
+xcdp dp dn sky130_fd_pr__cap_mim_m3_1 w=8 l=7.5
+xcdn dn dp sky130_fd_pr__cap_mim_m3_1 w=8 l=7.5
+
 * supply switch of the drivers, on while enabled
 * Off while disabled, so that the lvt drivers, whose gates then sit at vdd with 1.98 V across
 * them, leak through a standard-Vt device in series: 1.3 nA in place of 1.43 uA at ff_hot.
