@@ -1083,14 +1083,22 @@ class Whole:
             self.via3(column, y_output)
             self.rect(M3, column - 0.2, y_driver, column + 0.2, y_output)
 
-        # output pins: met4 across the strap columns, met3 under the vss strap to the edge
+        # output pins: met4 across the strap columns, met3 under the vss strap to the edge, side by
+        # side as the inputs are: each next pin's met3 column climbs or drops from its own track to
+        # one track pitch from the one before, on its track's side, so no met3 crosses another
+        y_pin = None
         for index, net in enumerate(RIGHT_PINS):
             _, y, x_end = self.track(net, "right")
             turn = x1 + 2.0 + PIN_STEP * (len(STRAPS) + index)
             self.rect(M4, x_end - 0.3, y - TRACK / 2, turn + 0.2, y + TRACK / 2)
             self.via3(turn, y)
-            self.rect(M3, turn, y - TRACK / 2, edge_right, y + TRACK / 2)
-            self.label(net, M3, edge_right - 0.2, y)
+            y_edge = y if y_pin is None else y_pin + (TRACK_PITCH if y > y_pin else -TRACK_PITCH)
+            if y_edge != y:
+                # the column runs through the pin's far side, so that the corner is square
+                self.rect(M3, turn - 0.2, y, turn + 0.2, y_edge + (TRACK / 2 if y_edge > y else -TRACK / 2))
+            self.rect(M3, turn, y_edge - TRACK / 2, edge_right, y_edge + TRACK / 2)
+            self.label(net, M3, edge_right - 0.2, y_edge)
+            y_pin = y_edge
         # repeat the core's probe labels at the top level, so that a flat extraction keeps their names
         for label in self.core.top.labels:
             if label.text in PROBED:

@@ -90,7 +90,7 @@ def test_nfet_body_off_vss_outside_a_well_is_refused(tmp_path):
 # whole IP
 
 def test_whole_ip_has_edge_pins(tmp_path):
-    print("layout: hatba sits at the origin, with every port of cells/hatba.spice labelled on its edge")
+    print("layout: hatba sits at the origin, with every port of cells/hatba.spice labelled on its edge, outp and outn side by side")
     draw(tmp_path, copy_cells(tmp_path))
     library = gdstk.read_gds(str(tmp_path / "layout" / "hatba.gds"))
     whole = next(cell for cell in library.cells if cell.name == layout.WHOLE)
@@ -101,6 +101,8 @@ def test_whole_ip_has_edge_pins(tmp_path):
         assert labels[port][0] == pytest.approx(0.2, abs=1e-3), port
     for port in layout.RIGHT_PINS:
         assert labels[port][0] == pytest.approx(x1 - 0.2, abs=1e-3), port
+    # outp and outn side by side on the right edge, one track pitch apart
+    assert abs(labels["outp"][1] - labels["outn"][1]) == pytest.approx(layout.TRACK_PITCH, abs=1e-3)
     assert {"vdd", "vss"} <= set(labels)
     assert "xcore_vxp" in labels and "vxp" not in labels
     assert [ref.cell.name for ref in whole.references] == [layout.TOP]

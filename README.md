@@ -140,7 +140,7 @@ The project needs these tools on the machine:
 | `make oppoint` | lists vds minus vdsat of every device at ss_cold and ff_hot into runs/ |
 | `make dda` | sweeps the CMFB amplifier's output current against common mode at ss_cold and ff_hot |
 | `make draw` | draws hatba_core with the kit's Magic device generators into build/layout/hatba_core.gds, and the whole IP, hatba, around it into build/layout/hatba.gds |
-| `make lef` | draws, writes the whole IP's LEF abstract with Magic into build/lef/hatba.lef and copies it to lef/hatba.lef, which signoff holds equal to the one just built |
+| `make lef` | draws, writes the whole IP's LEF abstract with Magic into build/lef/hatba.lef, each pin with the direction and use of the port table in hatba/lef.py (checked in the written LEF), and copies it to lef/hatba.lef, which signoff holds equal to the one just built |
 | `make layout` | draws both cells, then runs LVS and extraction of each through `signoff extract` |
 | `make layout-png` | draws both cells and writes the picture of the whole IP to doc/img/layout.png |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
@@ -165,6 +165,6 @@ The project needs these tools on the machine:
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn cells hatba_core and hatba (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
 | xschem/ | the xschem symbol of hatba, which includes cells/hatba.spice (doc/symbol.rst) |
-| lef/ | the LEF abstract of hatba, written by Magic through `make lef` and committed with its generator named on its first line |
+| lef/ | the LEF abstract of hatba, written by Magic through `make lef` and committed with its generator named on its first line; the signal pins are INPUT or OUTPUT with USE ANALOG, vdd and vss INOUT with USE POWER and GROUND |
 | doc/ | the datasheet (a user guide), design review, design notes, and generated pictures in img/ |
 | runs/ | recorded results of runs that CI does not make |
