@@ -104,6 +104,9 @@ LABELS = {
     "cmrr": "Differential output per volt of input common mode at 1 MHz",
     "slew_rate": "Slew rate, twice full-scale step",
     "recovery": "Recovery to 0.1% from twice full scale",
+    "dm_gain_margin": "Differential loop gain margin",
+    "cm_gain_margin": "Common-mode loop gain margin",
+    "closed_loop_rise": "Climb of the closed-loop response above its lowest level",
 }
 
 # each model figure and the transistor figure beside it, from the model file or a sign-off row

@@ -15,6 +15,8 @@ class MeasureError(ValueError):
 
 
 Crossover = namedtuple("Crossover", "frequency phase_margin_deg crossings")
+GainMargin = namedtuple("GainMargin", "margin_db frequency bound crossings")
+Rise = namedtuple("Rise", "rise_db frequency trough_frequency")
 Distortion = namedtuple("Distortion", "fundamental hd2_dbc hd3_dbc")
 Intermodulation = namedtuple("Intermodulation", "tone1 tone2 low high im3_dbc")
 Levels = namedtuple("Levels", "input_vppd output_vppd gain")
@@ -404,7 +406,8 @@ def loop_gain_fd(mode, v_run1, i_run1, v_run2, i_run2, v_amp=1.0, i_amp=1.0):
     return loop_gain_tian(*quantities, v_amp=v_amp, i_amp=i_amp)
 
 
-def crossover_and_margin(freq, T):
+def _loop_sweep(freq, T):
+    # check a loop gain's sweep and find where |T| crosses 1, in log frequency
     freq, T = _sweep(freq, T, "loop gain")
     magnitude = np.abs(T)
 
@@ -414,6 +417,8 @@ def crossover_and_margin(freq, T):
     if T[0].real <= 0:
         raise MeasureError(f"T has phase {np.degrees(np.angle(T[0])):.1f} deg at {freq[0]:.4g} Hz, "
                            "not a negative-feedback loop (check the probe orientation)")
+    if np.any(magnitude == 0):
+        raise MeasureError(f"|T| is zero at {freq[np.argmin(magnitude)]:.4g} Hz")
 
     # find unity crossings in log frequency
     log_freq = np.log(freq)
@@ -426,6 +431,11 @@ def crossover_and_margin(freq, T):
     for k in edges:
         fraction = -log_magnitude[k] / (log_magnitude[k + 1] - log_magnitude[k])
         crossings.append(math.exp(log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k])))
+    return freq, T, log_freq, log_magnitude, edges, crossings
+
+
+def crossover_and_margin(freq, T):
+    freq, T, log_freq, _, edges, crossings = _loop_sweep(freq, T)
 
     # read phase at the first crossing
     phase = np.unwrap(np.angle(T))
@@ -433,6 +443,71 @@ def crossover_and_margin(freq, T):
     fraction = (math.log(crossings[0]) - log_freq[k]) / (log_freq[k + 1] - log_freq[k])
     phase_at = phase[k] + fraction * (phase[k + 1] - phase[k])
     return Crossover(crossings[0], 180 + math.degrees(phase_at), crossings)
+
+
+def gain_margin(freq, T):
+    # Gain margin in dB, -20 log10 |T| where the unwrapped phase of T passes an odd multiple of
+    # 180 deg (-180, -540, and so on, where T is negative real) above the first unity crossing,
+    # the smallest of them, with the phase and log |T| interpolated in log frequency. T is
+    # positive real at the first frequency. Where the phase passes no such level inside the
+    # sweep, the margin is a bound: -20 log10 of the largest |T| sampled beyond the crossing.
+    freq, T, log_freq, log_magnitude, edges, crossings = _loop_sweep(freq, T)
+    unity = crossings[0]
+    first = edges[0] + 1
+    phase = np.degrees(np.unwrap(np.angle(T)))
+
+    # find every phase crossing above the unity crossing
+    found = []
+    beyond = phase[edges[0]:]
+    lowest = math.floor((beyond.min() - 180) / 360)
+    highest = math.ceil((beyond.max() - 180) / 360)
+    for turn in range(lowest, highest + 1):
+        level = 180 + 360 * turn
+        offset = phase - level
+        for k in range(edges[0], freq.size):
+            if offset[k] == 0:
+                fraction = 0.0
+            elif k + 1 < freq.size and offset[k] * offset[k + 1] < 0:
+                fraction = offset[k] / (offset[k] - offset[k + 1])
+            else:
+                continue
+            after = min(k + 1, freq.size - 1)
+            at = math.exp(log_freq[k] + fraction * (log_freq[after] - log_freq[k]))
+            if at <= unity:
+                continue
+            log_at = log_magnitude[k] + fraction * (log_magnitude[after] - log_magnitude[k])
+            found.append((at, float(-20 * log_at / math.log(10))))
+    found.sort()
+    if found:
+        at, margin = min(found, key=lambda crossing: crossing[1])
+        return GainMargin(margin, at, False, found)
+
+    # bound the margin by the largest |T| beyond the crossing
+    k = first + int(np.argmax(log_magnitude[first:]))
+    return GainMargin(float(-20 * log_magnitude[k] / math.log(10)), float(freq[k]), True, [])
+
+
+def closed_loop_rise(freq, H, f_max=1e9):
+    # Largest climb of |H| in dB above its running minimum, the least |H| at any lower
+    # frequency, over the sampled frequencies up to f_max, with the frequency of the climb's top
+    # and of the trough it climbs from. A response that never climbs gives 0 at the first frequency.
+    freq, H = _sweep(freq, H, "response")
+    if not f_max >= freq[0]:
+        raise MeasureError(f"f_max {f_max:.4g} Hz is below the sweep's start at {freq[0]:.4g} Hz")
+    kept = freq <= f_max
+    freq, magnitude = freq[kept], np.abs(H[kept])
+    if freq.size < 2:
+        raise MeasureError(f"fewer than 2 points up to {f_max:.4g} Hz")
+    if np.any(magnitude == 0):
+        raise MeasureError(f"|H| is zero at {freq[np.argmin(magnitude)]:.4g} Hz")
+
+    # climb above the running minimum
+    level = 20 * np.log10(magnitude)
+    floor = np.minimum.accumulate(level)
+    rise = level - floor
+    k = int(np.argmax(rise))
+    trough = int(np.argmin(level[:k + 1]))
+    return Rise(float(rise[k]), float(freq[k]), float(freq[trough]))
 
 
 LOOP_TEMPLATES = ("{mode}_vp", "{mode}_vn", "{mode}_ip", "{mode}_in")
@@ -950,7 +1025,24 @@ def _loop(args):
     figures.append(("cm_crossover_mhz", crossings["cm"].frequency / 1e6))
     figures.append(("t15_mag", magnitude_at(freq, loops["dm"], 15e6)))
     figures.append(("t1k_db", 20 * math.log10(magnitude_at(freq, loops["dm"], 1e3))))
+
+    # add both gain margins, with the phase crossings where the phase reaches -180 deg
+    margins = {mode: gain_margin(freq, loops[mode]) for mode in modes}
+    figures += [(f"{mode}_gm_db", margins[mode].margin_db) for mode in modes]
+    for mode in modes:
+        if margins[mode].bound:
+            print(f"measure loop: the {mode} phase never reaches -180 deg beyond the crossover up to "
+                  f"{freq[-1]:.4g} Hz, so {mode}_gm_db is a bound from the largest |T| beyond it, "
+                  f"at {margins[mode].frequency / 1e6:.4g} MHz, and {mode}_gm_mhz is left out", file=sys.stderr)
+        else:
+            figures.append((f"{mode}_gm_mhz", margins[mode].frequency / 1e6))
     return figures
+
+
+def _rise_figures(args):
+    data = read_wrdata(args.file, [args.freq, args.column])
+    rise = closed_loop_rise(data[args.freq].real, data[args.column], args.f_max)
+    return [("closed_loop_rise_db", rise.rise_db), ("rise_mhz", rise.frequency / 1e6)]
 
 
 def _differential(args, path, positive, negative):
@@ -1149,6 +1241,13 @@ def _parser():
     loop.add_argument("--v-amp", type=float, default=1.0, help="ac volts of vinj per side")
     loop.add_argument("--i-amp", type=float, default=1.0, help="ac amperes of iinj per side")
     loop.set_defaults(measure=_loop)
+
+    rise = commands.add_parser("rise", help="largest climb of the closed-loop response above its running minimum")
+    rise.add_argument("file")
+    rise.add_argument("--freq", default="frequency")
+    rise.add_argument("--column", default="closed_loop")
+    rise.add_argument("--f-max", type=float, default=1e9, help="highest frequency in Hz")
+    rise.set_defaults(measure=_rise_figures)
 
     mode = commands.add_parser("mode", help="recovery of each output after each lp edge")
     mode.add_argument("file")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -193,6 +194,185 @@ def test_margin_flags_multiple_crossings():
     assert 0.9 * 40e6 < result.frequency < 1.1 * 40e6
 
 
+# Gain margin
+
+def three_pole_loop(freq, gain=1000.0, poles=(40e3, 50e6, 100e6)):
+    loop = np.full(len(freq), gain, complex)
+    for pole in poles:
+        loop /= 1 + 1j * np.asarray(freq) / pole
+    return loop
+
+
+def test_three_pole_gain_margin():
+    freq = log_sweep()
+    gain, poles = 1000.0, (40e3, 50e6, 100e6)
+    loop = three_pole_loop(freq, gain, poles)
+
+    # the atans sum to 180 deg where x1 + x2 + x3 = x1 x2 x3, so f^2 = p1 p2 + p1 p3 + p2 p3
+    p1, p2, p3 = poles
+    phase_crossing = math.sqrt(p1 * p2 + p1 * p3 + p2 * p3)
+    margin = 20 * math.log10(math.prod(math.hypot(1, phase_crossing / pole) for pole in poles) / gain)
+    print(f"three poles: expect {margin:.4f} dB at {phase_crossing / 1e6:.4f} MHz")
+    result = measure.gain_margin(freq, loop)
+    print(f"three poles: got {result.margin_db:.4f} dB at {result.frequency / 1e6:.4f} MHz")
+    assert margin == pytest.approx(11.491, abs=1e-3)
+    assert result.margin_db == pytest.approx(margin, abs=0.05)
+    assert result.frequency == pytest.approx(phase_crossing, rel=1e-3)
+    assert not result.bound
+    assert len(result.crossings) == 1
+
+    print("three poles: twice the loop gain takes 6.02 dB off the margin")
+    doubled = measure.gain_margin(freq, 2 * loop)
+    assert doubled.margin_db == pytest.approx(margin - 20 * math.log10(2), abs=0.05)
+    assert doubled.frequency == pytest.approx(phase_crossing, rel=1e-3)
+
+
+def test_two_pole_gain_margin_is_a_bound():
+    freq = log_sweep()
+    gain, pole1, pole2 = 1000.0, 40e3, 69.3e6
+    loop = gain / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
+
+    # the phase only nears -180 deg, so the bound is |T| at the first point past the crossing
+    crossover = measure.crossover_and_margin(freq, loop).frequency
+    first = freq[freq > crossover][0]
+    bound = -20 * math.log10(abs(gain / ((1 + 1j * first / pole1) * (1 + 1j * first / pole2))))
+    print(f"two poles: expect the bound {bound:.4f} dB from {first / 1e6:.4f} MHz")
+    result = measure.gain_margin(freq, loop)
+    print(f"two poles: got {result.margin_db:.4f} dB at {result.frequency / 1e6:.4f} MHz, bound {result.bound}")
+    assert result.bound
+    assert result.crossings == []
+    assert result.frequency == first
+    assert result.margin_db == pytest.approx(bound, abs=1e-9)
+    assert 0 < result.margin_db < 1
+
+
+def peaking_loop(freq, centre, q_zero, q_pole):
+    # the three-pole loop times a peak of q_pole / q_zero at centre, with its unwrapped phase
+    u = np.asarray(freq) / centre
+    loop = three_pole_loop(freq) * ((1 - u**2) + 1j * u / q_zero) / ((1 - u**2) + 1j * u / q_pole)
+    phase = (-np.degrees(sum(np.arctan(np.asarray(freq) / pole) for pole in (40e3, 50e6, 100e6)))
+             + np.degrees(np.arctan2(u / q_zero, 1 - u**2) - np.arctan2(u / q_pole, 1 - u**2)))
+    return loop, phase
+
+
+@pytest.mark.parametrize("centre, q_zero, q_pole, smallest", [
+    (200e6, 2, 40, 2),      # the resonance's crossing has the least margin
+    (220e6, 2, 30, 0),      # the first crossing has the least margin
+])
+def test_gain_margin_smallest_of_several(centre, q_zero, q_pole, smallest):
+    freq = log_sweep(per_decade=1000)
+    loop, phase = peaking_loop(freq, centre, q_zero, q_pole)
+    assert np.allclose(np.degrees(np.unwrap(np.angle(loop))), phase)
+
+    # find the crossings of the analytic phase by root finding
+    sign = np.sign(phase + 180)
+    expected = []
+    for k in np.flatnonzero(sign[:-1] != sign[1:]):
+        at = brentq(lambda f: peaking_loop(np.array([f]), centre, q_zero, q_pole)[1][0] + 180,
+                    freq[k], freq[k + 1], xtol=1e-3)
+        expected.append((at, -20 * math.log10(abs(peaking_loop(np.array([at]), centre, q_zero, q_pole)[0][0]))))
+    print("several crossings: expect " + ", ".join(f"{m:.3f} dB at {f / 1e6:.3f} MHz" for f, m in expected))
+    result = measure.gain_margin(freq, loop)
+    print("several crossings: got " + ", ".join(f"{m:.3f} dB at {f / 1e6:.3f} MHz" for f, m in result.crossings))
+    assert len(expected) == 3 and len(result.crossings) == 3
+    for (got_f, got_m), (want_f, want_m) in zip(result.crossings, expected):
+        assert got_f == pytest.approx(want_f, rel=1e-3)
+        assert got_m == pytest.approx(want_m, abs=0.05)
+    others = [margin for k, (_, margin) in enumerate(expected) if k != smallest]
+    assert min(others) - expected[smallest][1] > 1
+    assert result.margin_db == pytest.approx(expected[smallest][1], abs=0.05)
+    assert result.frequency == pytest.approx(expected[smallest][0], rel=1e-3)
+    assert not result.bound
+
+
+def test_gain_margin_at_minus_540():
+    # two all-pass sections take the three-pole loop's phase past -180 and then -540 deg
+    # without touching |T|, so both crossings count and the first, at the larger |T|, wins
+    freq = log_sweep(per_decade=200)
+    zero = 1e9
+    allpass = ((1 - 1j * freq / zero) / (1 + 1j * freq / zero)) ** 2
+    loop = three_pole_loop(freq) * allpass
+
+    def phase(f, level):
+        return -math.degrees(sum(math.atan(f / pole) for pole in (40e3, 50e6, 100e6))
+                             + 4 * math.atan(f / zero)) - level
+    expected = []
+    for level, low, high in ((-180, 1e7, 1e8), (-540, 1e9, 1e10)):
+        at = brentq(phase, low, high, args=(level,))
+        expected.append((at, -20 * math.log10(abs(three_pole_loop([at])[0]))))
+    print("-540 deg: expect " + ", ".join(f"{m:.3f} dB at {f / 1e6:.2f} MHz" for f, m in expected))
+    result = measure.gain_margin(freq, loop)
+    print("-540 deg: got " + ", ".join(f"{m:.3f} dB at {f / 1e6:.2f} MHz" for f, m in result.crossings))
+    assert len(result.crossings) == 2
+    for (got_f, got_m), (want_f, want_m) in zip(result.crossings, expected):
+        assert got_f == pytest.approx(want_f, rel=1e-3)
+        assert got_m == pytest.approx(want_m, abs=0.05)
+    assert result.margin_db == pytest.approx(expected[0][1], abs=0.05)
+
+
+def conditional_loop(freq):
+    # three poles at 10 kHz take the phase past -180 deg while |T| is large, two zeros at 1 MHz
+    # bring it back before the unity crossing, and poles at 500 MHz and 1 GHz take it past again
+    s = 1j * np.asarray(freq)
+    return 1e8 * (1 + s / 1e6) ** 2 / ((1 + s / 1e4) ** 3 * (1 + s / 500e6) * (1 + s / 1e9))
+
+
+def test_gain_margin_ignores_crossings_below_unity():
+    freq = log_sweep(per_decade=200)
+    loop = conditional_loop(freq)
+    unity = measure.crossover_and_margin(freq, loop).frequency
+
+    # the phase is -3 atan(f/10k) + 2 atan(f/1M) - atan(f/500M) - atan(f/1G)
+    def phase(f):
+        return math.degrees(2 * math.atan(f / 1e6) - 3 * math.atan(f / 1e4) - math.atan(f / 500e6)
+                            - math.atan(f / 1e9)) + 180
+    above = brentq(phase, 2 * unity, 10e9)
+    margin = -20 * math.log10(abs(conditional_loop([above])[0]))
+    below = [brentq(phase, 1e4, 1e5), brentq(phase, 1e5, unity)]
+    print(f"conditional loop: |T| is {', '.join(f'{abs(conditional_loop([f])[0]):.0f}' for f in below)} "
+          f"at the crossings below {unity / 1e6:.1f} MHz; expect {margin:.3f} dB at {above / 1e6:.2f} MHz")
+    result = measure.gain_margin(freq, loop)
+    print(f"conditional loop: got {result.margin_db:.3f} dB at {result.frequency / 1e6:.2f} MHz")
+    assert [f for f, _ in result.crossings] == pytest.approx([above], rel=1e-3)
+    assert result.margin_db == pytest.approx(margin, abs=0.05)
+    assert margin > 5
+
+
+def test_gain_margin_rejects():
+    freq = log_sweep()
+    loop = three_pole_loop(freq)
+
+    print("gain margin: positive feedback, no loop gain and a loop that never crosses 1 fail")
+    with pytest.raises(MeasureError, match="not a negative-feedback loop"):
+        measure.gain_margin(freq, -loop)
+    with pytest.raises(MeasureError, match="no loop gain"):
+        measure.gain_margin(freq, loop / 1e4)
+    with pytest.raises(MeasureError, match="stays above 1"):
+        measure.gain_margin(freq[:100], loop[:100])
+
+    print("gain margin: lengths, NaN and unsorted frequency fail")
+    with pytest.raises(MeasureError, match="lengths differ"):
+        measure.gain_margin(freq, loop[:-1])
+    garbled = loop.copy()
+    garbled[200] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.gain_margin(freq, garbled)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.gain_margin(np.where(freq == freq[5], np.nan, freq), loop)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.gain_margin(freq[::-1], loop[::-1])
+    swapped = freq.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.gain_margin(swapped, loop)
+    with pytest.raises(MeasureError):
+        measure.gain_margin([], [])
+    zero = loop.copy()
+    zero[-1] = 0
+    with pytest.raises(MeasureError, match="zero"):
+        measure.gain_margin(freq, zero)
+
+
 # Tian probe on a linear fully differential circuit
 
 NODES = ["ep", "en", "drvp", "drvn", "outp", "outn", "vxp", "vxn"]
@@ -348,7 +528,7 @@ def test_loop_command(tmp_path):
     assert done.returncode == 0
     printed = figures(done.stdout)
     assert list(printed) == ["dm_pm_deg", "cm_pm_deg", "dm_crossover_mhz", "cm_crossover_mhz",
-                             "t15_mag", "t1k_db"]
+                             "t15_mag", "t1k_db", "dm_gm_db", "cm_gm_db", "dm_gm_mhz", "cm_gm_mhz"]
     dm_loop, cm_loop = return_ratio(freq, "dm"), return_ratio(freq, "cm")
     dm = measure.crossover_and_margin(freq, dm_loop)
     cm = measure.crossover_and_margin(freq, cm_loop)
@@ -358,12 +538,174 @@ def test_loop_command(tmp_path):
     assert printed["cm_crossover_mhz"] == pytest.approx(cm.frequency / 1e6, rel=1e-5)
     assert printed["t15_mag"] == pytest.approx(measure.magnitude_at(freq, dm_loop, 15e6), rel=1e-5)
     assert printed["t1k_db"] == pytest.approx(20 * math.log10(abs(dm_loop[0])), abs=1e-4)
+    for mode, loop in (("dm", dm_loop), ("cm", cm_loop)):
+        margin = measure.gain_margin(freq, loop)
+        assert not margin.bound
+        assert printed[f"{mode}_gm_db"] == pytest.approx(margin.margin_db, abs=1e-4)
+        assert printed[f"{mode}_gm_mhz"] == pytest.approx(margin.frequency / 1e6, rel=1e-5)
+    assert printed["dm_gm_db"] != pytest.approx(printed["cm_gm_db"], abs=1)
 
     print("loop command: missing file and missing column fail with no figure")
     done = run_cli("loop", files[0], tmp_path / "absent.txt")
     assert done.returncode != 0 and done.stdout == "" and "no such file" in done.stderr
     done = run_cli("loop", *files, "--v-p", "{mode}_vx")
     assert done.returncode != 0 and done.stdout == "" and "no vector dm_vx" in done.stderr
+
+
+# Closed-loop rise
+
+def second_order(freq, centre, quality, far_pole):
+    u = np.asarray(freq) / centre
+    return 2 / ((1 - u**2 + 1j * u / quality) * (1 + 1j * np.asarray(freq) / far_pole))
+
+
+def test_rise_of_a_peak():
+    freq = log_sweep(stop=1e9, per_decade=200)
+    centre, quality = 100e6, 1.5
+    response = second_order(freq, centre, quality, 100 * centre)
+
+    # |H| climbs from its level at DC (the first point) to Q / sqrt(1 - 1/(4 Q^2))
+    peak = quality / math.sqrt(1 - 1 / (4 * quality**2))
+    rise = 20 * math.log10(peak)
+    at = centre * math.sqrt(1 - 1 / (2 * quality**2))
+    print(f"peak: expect {rise:.4f} dB at {at / 1e6:.3f} MHz")
+    result = measure.closed_loop_rise(freq, response)
+    print(f"peak: got {result.rise_db:.4f} dB at {result.frequency / 1e6:.3f} MHz, "
+          f"from {result.trough_frequency:.4g} Hz")
+    assert rise == pytest.approx(4.034, abs=1e-3)
+    assert result.rise_db == pytest.approx(rise, abs=0.01)
+    assert result.frequency == pytest.approx(at, rel=0.01)
+    assert result.trough_frequency == freq[0]
+
+
+def test_rise_of_a_first_order_response():
+    freq = log_sweep(stop=1e9, per_decade=50)
+    result = measure.closed_loop_rise(freq, 2 / (1 + 1j * freq / 50e6))
+    print(f"first order: rise {result.rise_db:.3g} dB")
+    assert result.rise_db == pytest.approx(0, abs=1e-6)
+    assert result.rise_db >= 0
+    assert result.frequency == freq[0]
+
+
+def piecewise_response(points, per_decade=100):
+    # |H| straight in dB over log frequency between (frequency, dB) points, each point sampled
+    freq = np.unique(np.concatenate((log_sweep(stop=1e9, per_decade=per_decade), [f for f, _ in points])))
+    level = np.interp(np.log(freq), np.log([f for f, _ in points]), [db for _, db in points])
+    return freq, 10 ** (level / 20) * np.exp(-1j * freq / 1e8)
+
+
+# falls to -2 dB, climbs to -0.5, falls to -4, climbs to -1, then falls fast
+SMALL_FIRST = [(1e3, 0), (10e6, 0), (50e6, -2), (80e6, -0.5), (120e6, -4), (180e6, -1), (1e9, -30)]
+LARGE_FIRST = [(1e3, 0), (10e6, 0), (50e6, -2), (80e6, 1), (120e6, -4), (180e6, -2.5), (1e9, -30)]
+
+
+@pytest.mark.parametrize("points, rise, top, trough", [
+    (SMALL_FIRST, 3.0, 180e6, 120e6),
+    (LARGE_FIRST, 3.0, 80e6, 50e6),
+])
+def test_rise_larger_bump_wins(points, rise, top, trough):
+    freq, response = piecewise_response(points)
+    result = measure.closed_loop_rise(freq, response)
+    print(f"two bumps: got {result.rise_db:.4f} dB at {result.frequency / 1e6:.1f} MHz "
+          f"from {result.trough_frequency / 1e6:.1f} MHz, expect {rise} dB at {top / 1e6:.0f} MHz")
+    assert result.rise_db == pytest.approx(rise, abs=1e-9)
+    assert result.frequency == pytest.approx(top, rel=1e-12)
+    assert result.trough_frequency == pytest.approx(trough, rel=1e-12)
+
+
+def test_rise_stops_at_f_max():
+    freq, response = piecewise_response(SMALL_FIRST)
+    print("f_max: only the first, smaller bump lies below 100 MHz")
+    result = measure.closed_loop_rise(freq, response, f_max=100e6)
+    assert result.rise_db == pytest.approx(1.5, abs=1e-9)
+    assert result.frequency == pytest.approx(80e6, rel=1e-12)
+    with pytest.raises(MeasureError, match="below the sweep"):
+        measure.closed_loop_rise(freq, response, f_max=100.0)
+
+
+def test_rise_rejects():
+    freq, response = piecewise_response(SMALL_FIRST)
+    print("rise: lengths, NaN, unsorted frequency and a zero fail")
+    with pytest.raises(MeasureError, match="lengths differ"):
+        measure.closed_loop_rise(freq[:-1], response)
+    garbled = response.copy()
+    garbled[50] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.closed_loop_rise(freq, garbled)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.closed_loop_rise(freq[::-1], response[::-1])
+    swapped = freq.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        measure.closed_loop_rise(swapped, response)
+    zero = response.copy()
+    zero[10] = 0
+    with pytest.raises(MeasureError, match="zero"):
+        measure.closed_loop_rise(freq, zero)
+    with pytest.raises(MeasureError):
+        measure.closed_loop_rise([], [])
+
+
+def test_rise_command(tmp_path):
+    freq, response = piecewise_response(SMALL_FIRST)
+    path = write_wrdata(tmp_path / "ac.dat", {"frequency": freq, "closed_loop": response,
+                                              "open_loop": 1000 * response})
+    print("rise command: the larger bump, 3 dB at 180 MHz")
+    done = run_cli("rise", path)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    printed = figures(done.stdout)
+    assert list(printed) == ["closed_loop_rise_db", "rise_mhz"]
+    assert printed["closed_loop_rise_db"] == pytest.approx(3.0, abs=1e-5)
+    assert printed["rise_mhz"] == pytest.approx(180, rel=1e-5)
+    done = run_cli("rise", path, "--f-max", "100e6")
+    assert figures(done.stdout)["closed_loop_rise_db"] == pytest.approx(1.5, abs=1e-5)
+
+    print("rise command: a missing column and a NaN fail with no figure")
+    done = run_cli("rise", path, "--column", "closed")
+    assert done.returncode != 0 and done.stdout == "" and "no vector closed" in done.stderr
+    text = path.read_text().splitlines()
+    fields = text[5].split()
+    fields[1] = "nan"
+    text[5] = " " + " ".join(fields)
+    path.write_text("\n".join(text) + "\n")
+    done = run_cli("rise", path)
+    assert done.returncode != 0 and done.stdout == "" and "NaN" in done.stderr
+
+
+def write_loop_files(folder, freq, loops):
+    # probe files whose Tian loop gain is the given T of each mode: with no probe currents,
+    # x is the voltage run's v1 and T = x/(1 - x), so v1 = T/(1 + T)
+    files = []
+    for run, name in ((0, "loop_v.txt"), (1, "loop_i.txt")):
+        columns = {"frequency": freq}
+        for mode, loop in loops.items():
+            v1 = loop / (1 + loop) if run == 0 else np.zeros_like(loop)
+            other = -v1 if mode == "dm" else v1
+            columns.update({f"{mode}_vp": v1, f"{mode}_vn": other,
+                            f"{mode}_ip": np.zeros_like(loop), f"{mode}_in": np.zeros_like(loop)})
+        files.append(write_wrdata(folder / name, columns))
+    return files
+
+
+def test_loop_command_gain_margin_bound(tmp_path):
+    freq = log_sweep(per_decade=40)
+    two_pole = 1000.0 / ((1 + 1j * freq / 40e3) * (1 + 1j * freq / 69.3e6))
+    loops = {"dm": three_pole_loop(freq), "cm": two_pole}
+    files = write_loop_files(tmp_path, freq, loops)
+    print("loop command: a cm loop whose phase never reaches -180 deg prints the bound and no frequency")
+    done = run_cli("loop", *files)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    printed = figures(done.stdout)
+    assert list(printed)[-3:] == ["dm_gm_db", "cm_gm_db", "dm_gm_mhz"]
+    assert printed["dm_gm_db"] == pytest.approx(11.491, abs=0.05)
+    assert printed["dm_gm_mhz"] == pytest.approx(70.753, rel=1e-3)
+    bound = measure.gain_margin(freq, two_pole)
+    assert bound.bound
+    assert printed["cm_gm_db"] == pytest.approx(bound.margin_db, abs=1e-5)
+    assert "cm_gm_db is a bound" in done.stderr and "dm_gm_db" not in done.stderr
+    assert "=" not in done.stderr and "error" not in done.stderr.lower()
 
 
 # Settling
