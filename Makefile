@@ -27,18 +27,26 @@ bench:
 	@corner=$$($(PYTHON) -m hatba.corners $(CORNER) $(TEMP)) && \
 	signoff sim $(CONFIG) $(B) --corner $$corner
 
+# the revision that a record names
+REVISION = $$($(PYTHON) -c 'from hatba.crossings import revision; print(revision())')
+
 # vds minus vdsat of every device at the two headroom corners, recorded in runs/
 oppoint:
 	mkdir -p runs
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; \
-	  { echo "# make oppoint at $$corner, schematic with estimated wire loads"; \
+	  { echo "# make oppoint at $$corner on revision $(REVISION), schematic leaf blocks"; \
 	    cat build/signoff/hatba.sim.oppoint/spec/oppoint/$$corner/command.log; } > runs/oppoint_$$corner.txt; \
 	done
 
-# block sweep of the CMFB amplifier at the two headroom corners
+# block sweep of the CMFB amplifier at the two headroom corners, recorded in runs/
 dda:
-	for corner in ss_cold ff_hot; do signoff sim $(CONFIG) dda_sweep --corner $$corner --out build/dda/$$corner || exit 1; done
+	mkdir -p runs
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) dda_sweep --corner $$corner --out build/dda/$$corner || exit 1; \
+	  { echo "# make dda at $$corner on revision $(REVISION), schematic blocks hatba_cmfb and hatba_bias"; \
+	    cat build/dda/$$corner/spec/dda_sweep/$$corner/run.log; } > runs/dda_sweep_$$corner.txt; \
+	done
 
 # the core's and the whole IP's GDS, drawn by the kit's generators and one script
 draw:
