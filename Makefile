@@ -45,7 +45,7 @@ dda:
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) dda_sweep --corner $$corner --out build/dda/$$corner || exit 1; \
 	  { echo "# make dda at $$corner on revision $(REVISION), schematic blocks hatba_cmfb and hatba_bias"; \
-	    cat build/dda/$$corner/spec/dda_sweep/$$corner/run.log; } > runs/dda_sweep_$$corner.txt; \
+	    grep -E "^[a-z_0-9]+ = " build/dda/$$corner/spec/dda_sweep/$$corner/run.log; } > runs/dda_sweep_$$corner.txt; \
 	done
 
 # the core's and the whole IP's GDS, drawn by the kit's generators and one script
