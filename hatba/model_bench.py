@@ -34,10 +34,23 @@ IM3_AMPLITUDE = 0.2
 IM3_SETTLE = 0.6e-6
 IM3_STEP = 0.25e-9
 NOISE_FREQUENCY = 1e6
-# fit the loop up to this multiple of the crossover, past the resonant pole pair that the
-# in-loop A shows above it (fitted at 170 to 300 MHz on the extracted core), which a fit to
-# 3 crossovers sees only begin
+# Fit the loop up to this multiple of the crossover for the bench's figures, past the
+# resonant pole pair that the in-loop A shows above it on the extracted core of 41c3eb4,
+# before the output stage is damped (fitted at 170 to 300 MHz), which a fit to 3 crossovers
+# sees only begin. The settling agreement is also given at each of SPANS, with the same form of A(s),
+# so that no record rests on one chosen span.
 FIT_SPAN = 5
+SPANS = (3, 4, 5, 6)
+# The rule for the form of A(s), taken once per corner at FIT_SPAN and kept at every span:
+# A(s) is the specification's two poles and a zero, A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)),
+# unless that form misses the extracted closed loop from the mixer by more than this share
+# of its DC gain somewhere up to the span, and the form with the resonant pole pair fits it
+# closer (else the pair buys nothing). The closed loop is what the step passes. Its misfit as
+# a share of the DC gain, |H_model - H| / |H(0)|, takes magnitude and phase together: 0.1
+# keeps the difference 20 dB below the DC gain, 0.8 dB or 5.7 deg where the response is flat,
+# while the tail past the bandwidth, which neither form follows closely, weighs only as much
+# as it still reaches the output.
+PAIR_TOLERANCE = 0.1
 
 
 class BenchError(RuntimeError):
@@ -235,18 +248,20 @@ def fit_ota(freq, gain, f_max):
     return float(a0), float(p1), float(p2), float(zero)
 
 
-def fit_loop(freq, measured, start, f_cross, span):
-    # Refine A(s), its pole pair and the divider's pole against the in-loop A, the loop gain
-    # and the closed loop together, with the poles held near the crossover, where a lone fit
-    # of A trades a pole for a zero.
+def fit_loop(freq, measured, start, f_cross, span, pair=True):
+    # Refine A(s), the divider's pole and, with pair set, the resonant pole pair against the
+    # in-loop A, the loop gain and the closed loop together, with the poles held near the
+    # crossover, where a lone fit of A trades a pole for a zero. Without the pair, A(s) is the
+    # specification's two poles and a zero.
     inside = freq <= span * f_cross
     freq = freq[inside]
     gain, loop, closed = (values[inside] for values in measured)
     ota, divider = start.ota, start.feedback
 
     def build(x):
-        a0, p1, p2, pole, f0, q = np.exp(x[:4].tolist() + list(x[5:7]))
+        a0, p1, p2, pole = np.exp(x[:4])
         zero = f_cross / x[4] if x[4] != 0 else math.inf
+        f0, q = np.exp(x[5:7]) if pair else (math.inf, 0.5)
         return Amplifier(Ota(a0, p1, p2, zero, ota.slew_v_per_s, f0, q),
                          Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole), start.stage)
 
@@ -256,18 +271,57 @@ def fit_loop(freq, measured, start, f_cross, span):
                                log_residual(amplifier.loop_gain(freq), loop),
                                log_residual(amplifier.closed_loop(freq), closed)])
 
-    low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0,
-           math.log(f_cross), math.log(0.3)]
-    high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0,
-            math.log(30 * f_cross), math.log(5)]
+    low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0]
+    high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0]
     inverse_zero = f_cross / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
-    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero,
-             math.log(4 * f_cross), 0.0]
+    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero]
+    if pair:
+        low += [math.log(f_cross), math.log(0.3)]
+        high += [math.log(30 * f_cross), math.log(5)]
+        guess += [math.log(4 * f_cross), 0.0]
     guess = [min(max(value, lower + 1e-9), upper - 1e-9) for value, lower, upper in zip(guess, low, high)]
     result = least_squares(residual, guess, bounds=(low, high))
     if not result.success:
         raise BenchError(f"fit of the loop did not converge: {result.message}")
     return build(result.x)
+
+
+def closed_loop_misfit(amplifier, freq, closed, f_max):
+    # worst distance of the model's closed loop from the measured one up to f_max, as a share
+    # of the measured DC gain
+    inside = freq <= f_max
+    return float(np.max(np.abs(amplifier.closed_loop(freq[inside]) - closed[inside])) / abs(closed[0]))
+
+
+def check_responses(freq, measured, f_max):
+    # the fits need finite, non-zero responses on a rising frequency axis that reaches f_max
+    freq = np.asarray(freq)
+    if freq.ndim != 1 or freq.size < 10 or not np.all(np.isfinite(freq)) or not np.all(np.diff(freq) > 0):
+        raise BenchError("the frequency axis is not a rising list of frequencies")
+    if not (freq[0] > 0 and freq[-1] >= f_max):
+        raise BenchError(f"the frequency axis does not reach {f_max:.4g} Hz")
+    for values in measured:
+        values = np.asarray(values)
+        if values.shape != freq.shape or not np.all(np.isfinite(values)) or np.any(values == 0):
+            raise BenchError("a measured response is not finite and non-zero at every frequency")
+
+
+def fit_form(freq, measured, fixed, f_cross, span, pair):
+    # A(s) alone as a start, then the loop, both up to span crossovers, in one form of A(s);
+    # fixed carries what the fit leaves alone: the slew rate, the resistors and the stages
+    check_responses(freq, measured, span * f_cross)
+    a0, p1, p2, z = fit_ota(freq, measured[0], min(span * f_cross, 1e9))
+    start = Amplifier(Ota(a0, p1, p2, z, fixed.ota.slew_v_per_s), fixed.feedback, fixed.stage)
+    return fit_loop(freq, measured, start, f_cross, span, pair)
+
+
+def choose_form(freq, measured, fixed, f_cross, span=FIT_SPAN, tolerance=PAIR_TOLERANCE):
+    # Fit both forms of A(s) and keep the pole pair only where it is needed (see PAIR_TOLERANCE).
+    # Gives whether the pair is kept, both fits and both misfits, each by the pair's presence.
+    fits = {pair: fit_form(freq, measured, fixed, f_cross, span, pair) for pair in (False, True)}
+    misfits = {pair: closed_loop_misfit(fit, freq, measured[2], span * f_cross) for pair, fit in fits.items()}
+    pair = misfits[False] > tolerance and misfits[True] < misfits[False]
+    return pair, fits, misfits
 
 
 def fit_common_mode(freq, loop, f_max):
@@ -323,6 +377,22 @@ def settle_or_bound(t, v, label):
     except measure.MeasureError as error:
         log(f"{label} step does not settle in its window ({error}), the window is a lower bound")
         return STEP_WINDOW, False
+
+
+def settle_error(model, transistor):
+    # the model's settling time against the transistors', each a (time, settled) pair, in %;
+    # against a lower bound the difference is only as good as the bound, and with neither step
+    # settled there is nothing to compare, so None
+    (t_model, model_settled), (t_transistor, transistor_settled) = model, transistor
+    if not (model_settled or transistor_settled):
+        return None
+    return 100 * abs(t_model - t_transistor) / t_transistor
+
+
+def model_step(amplifier, t, label="model"):
+    # the transistor step's input through the model, on the transistor step's time axis
+    times, output = amplifier.transient(lambda time: float(step_input(np.array(time))), STEP_END, t)
+    return settle_or_bound(times, output, label)
 
 
 def step_input(t):
@@ -393,7 +463,7 @@ def analyse(folder, temperature):
     o2 = differential(nodes, "n_vo2p", "n_vo2n")
     gain = drv / vx
     beta = -vx / out
-    f_max = min(FIT_SPAN * transistor["dm"].frequency, 1e9)
+    f_cross = transistor["dm"].frequency
 
     # resistors at 1 kHz, from the mixer's 100 Ohm and the node voltages
     r_source = source_resistance()
@@ -402,8 +472,7 @@ def analyse(folder, temperature):
     r_feedback = r_in * (low_vx - low_out) / (low_in - low_vx)
     log(f"resistors: source {r_source:.0f}, in {r_in:.1f}, feedback {r_feedback:.1f} Ohm")
 
-    # fit the common-mode loop, and the OTA's A(s) alone as a start
-    a0, p1, p2, z = fit_ota(freq, gain, f_max)
+    # fit the common-mode loop
     t0, pc1, pc2 = fit_common_mode(freq, loops["cm"], min(3 * transistor["cm"].frequency, 1e9))
     follower = abs(drv[0] / o2[0])
 
@@ -413,20 +482,40 @@ def analyse(folder, temperature):
     out_step = step["v(outp)"] - step["v(outn)"]
     o2_step = step["v(xdut.xcore.o2p)"] - step["v(xdut.xcore.o2n)"]
     slew = follower * min(slew_rate(t, o2_step, when) for when in STEP_TIMES)
-    t_transistor, transistor_settled = settle_or_bound(t, out_step, "transistor")
+    transistor_step = settle_or_bound(t, out_step, "transistor")
+    t_transistor, transistor_settled = transistor_step
 
     # read the output stages' static curve
     static = measure.read_wrdata(folder / "static.dat")
     c1, c3 = fit_stage(static["v(outp)"] - static["v(outn)"], static["v(xdut.o1p)"] - static["v(xdut.o1n)"])
 
-    # refine the loop against the closed loop from the mixer
+    # fit both forms of A(s) and the divider's pole against the closed loop from the mixer too,
+    # and keep the one that the rule of PAIR_TOLERANCE chooses
     closed = measure.read_wrdata(folder / "closed.dat", ["closed"])["closed"]
-    divider = Feedback(r_source, r_in, r_feedback)
-    start = Amplifier(Ota(a0, p1, p2, z, slew), divider, OutputStage(c1, c3))
-    amplifier = fit_loop(freq, (gain, loops["dm"], closed), start, transistor["dm"].frequency, FIT_SPAN)
+    # what the fits leave alone; its Ota carries only the slew rate
+    fixed = Amplifier(Ota(1.0, 1.0, math.inf, slew_v_per_s=slew), Feedback(r_source, r_in, r_feedback),
+                      OutputStage(c1, c3))
+    measured_loop = (gain, loops["dm"], closed)
+    pair, forms, misfits = choose_form(freq, measured_loop, fixed, f_cross)
+    amplifier = forms[pair]
+    log(f"closed-loop misfit up to {FIT_SPAN} crossovers: {100 * misfits[False]:.1f}% of the DC gain with two "
+        f"poles and a zero, {100 * misfits[True]:.1f}% with the pole pair, so "
+        + ("the pair is kept" if pair else "the two-pole form is kept"))
     ota, divider = amplifier.ota, amplifier.feedback
     a0, p1, p2, z, pole = ota.a0, ota.p1_hz, ota.p2_hz, ota.z_hz, divider.pole_hz
     beta0 = abs(beta[0])
+
+    # the model's step at the default span, and at each other span with the same form; the
+    # transistor step is the same for all
+    steps = {FIT_SPAN: model_step(amplifier, t)}
+    for span in SPANS:
+        if span == FIT_SPAN:
+            continue
+        try:
+            steps[span] = model_step(fit_form(freq, measured_loop, fixed, f_cross, span, pair), t,
+                                     f"model at {span} crossovers")
+        except (BenchError, ValueError) as error:
+            log(f"the fit to {span} crossovers failed ({error}), its settling is not given")
 
     # refer the pair's share to the OTA's input through the model's noise gain
     noise_vectors = measure.read_wrdata(folder / "noise.dat")
@@ -444,16 +533,25 @@ def analyse(folder, temperature):
     frequencies = grid()
     dm_cross, dm_pm = crossover(frequencies, amplifier.loop_gain(frequencies))
     cm_cross, cm_pm = crossover(frequencies, common_mode.loop_gain(frequencies))
-    t_model_axis, y_model = amplifier.transient(lambda time: float(step_input(np.array(time))),
-                                                STEP_END, t)
-    t_model, model_settled = settle_or_bound(t_model_axis, y_model, "model")
-    # Against a lower bound the difference is only as good as the bound, and with neither step
-    # settled there is nothing to compare.
+    t_model, model_settled = steps[FIT_SPAN]
     figures = {}
-    if transistor_settled or model_settled:
-        figures["settle_error_pct"] = 100 * abs(t_model - t_transistor) / t_transistor
+    error = settle_error(steps[FIT_SPAN], transistor_step)
+    if error is not None:
+        figures["settle_error_pct"] = error
     else:
         log("neither step settles in its window, so settle_error_pct is not given")
+    figures.update({
+        "pole_pair": int(pair),
+        "fit_misfit_pct": 100 * misfits[pair],
+        "two_pole_misfit_pct": 100 * misfits[False],
+        "pair_misfit_pct": 100 * misfits[True],
+    })
+    for span, model in sorted(steps.items()):
+        error = settle_error(model, transistor_step)
+        if error is not None:
+            figures[f"settle_error_span{span}_pct"] = error
+        figures[f"t_model_span{span}_ns"] = model[0] * 1e9
+        figures[f"model_settled_span{span}"] = int(model[1])
     figures.update({
         "t_model_ns": t_model * 1e9,
         "t_transistor_ns": t_transistor * 1e9,
@@ -514,8 +612,10 @@ def main(argv=None):
     record = {"corner": corner_name, "parameters": corner.to_dict(),
               "figures": figures, "transistor": measured}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    # a figure that is not a number (the pole pair's frequency where A(s) has none) stays in the record only
     for name, value in list(figures.items()) + [(f"transistor_{key}", value) for key, value in measured.items()]:
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

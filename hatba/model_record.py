@@ -9,13 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hatba.crossings import CrossingError, read_figures, revision, values
-from hatba.model_bench import IM3_AMPLITUDE, IM3_SETTLE, IM3_TONES
+from hatba.model_bench import FIT_SPAN, IM3_AMPLITUDE, IM3_SETTLE, IM3_TONES, PAIR_TOLERANCE, SPANS
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hatba.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BENCHES = ("model", "hd3", "im3", "noise")
 SETTLING_LIMIT = 15.0
+FORMS = ("two poles and a zero", "with the pole pair")
 
 
 class RecordError(RuntimeError):
@@ -59,6 +60,7 @@ def read_corner(corner, out, commit, low_power=False):
         noise = values(read_figures(folder / "noise" / name), "en_nv")[-1]
     except CrossingError as error:
         raise RecordError(f"{name}: {error}") from None
+    span_cells(record)
     record["revision"] = commit
     record["transistor"]["hd3_dbc"] = hd3
     record["transistor"]["im3_dbc"] = im3
@@ -81,6 +83,81 @@ def _settled(record, key, flag):
     return text if record["figures"][flag] else f"{text} or more (window)"
 
 
+def _flag(figures, name):
+    value = figures.get(name)
+    if value not in (0, 1):
+        raise RecordError(f"the model bench's {name} is {value!r}, not 0 or 1")
+    return value
+
+
+def _percent(figures, name):
+    value = figures.get(name)
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        raise RecordError(f"the model bench's {name} is {value!r}, not a percentage")
+    return value
+
+
+def span_cells(record):
+    # the form of A(s), its cell, and the settling agreement's cells at each fit span with the
+    # worst of them, checked; a span whose fit failed has no model time, and a span with a
+    # time but no difference must be one where neither step settled
+    figures = record["figures"]
+    pair = _flag(figures, "pole_pair")
+    misfits = [_percent(figures, name) for name in ("two_pole_misfit_pct", "pair_misfit_pct")]
+    cells, errors = [], []
+    for span in SPANS:
+        if f"t_model_span{span}_ns" not in figures:
+            cells.append("no fit")
+            continue
+        settled = _flag(figures, f"model_settled_span{span}") and _flag(figures, "transistor_settled")
+        if f"settle_error_span{span}_pct" not in figures:
+            if _flag(figures, f"model_settled_span{span}") or _flag(figures, "transistor_settled"):
+                raise RecordError(f"the model bench gave no settle_error_span{span}_pct, though a step settled")
+            cells.append("not given, neither step settles")
+            continue
+        error = _percent(figures, f"settle_error_span{span}_pct")
+        errors.append(error)
+        cells.append(_number(error) + ("" if settled else " or more (window)"))
+    if errors:
+        worst = max(errors)
+        verdict = "within" if worst <= SETTLING_LIMIT else "beyond"
+        cells.append(f"{_number(worst)}, {verdict} {SETTLING_LIMIT:g}%")
+    else:
+        cells.append("not given")
+    form = f"{FORMS[pair]} ({' / '.join(_number(value) for value in misfits)})"
+    return [form] + cells
+
+
+def _span_list():
+    others = [str(span) for span in SPANS if span != FIT_SPAN]
+    return ", ".join(others[:-1]) + " and " + others[-1] if len(others) > 1 else "".join(others)
+
+
+def span_section(records, title="## Settling at each fit span"):
+    # the settling agreement at every fit span, with the form of A(s) that the bench chose
+    lines = [
+        "",
+        title,
+        "",
+        f"The model bench fits A(s) up to {FIT_SPAN} crossovers for the row and its other figures, and again up "
+        f"to {_span_list()} crossovers in the same form, each against the same transistor step, so that no row "
+        "rests on one chosen span. A(s) is the specification's two poles and a zero, "
+        "A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), unless that form, fitted up to "
+        f"{FIT_SPAN} crossovers, misses the extracted closed loop from the mixer by more than "
+        f"{100 * PAIR_TOLERANCE:g}% of its DC gain somewhere up to that span and the form with the resonant pole "
+        "pair fits it closer (PAIR_TOLERANCE in hatba/model_bench.py). The misfits of both forms are given beside "
+        "the form kept. A difference marked \"or more\" is against a step that did not settle in its window.",
+        "",
+        "| Corner | Form of A(s) (closed-loop misfit, two poles / with the pair, % of DC gain) | "
+        + " | ".join(f"{span} crossovers{', the row' if span == FIT_SPAN else ''} (%)" for span in SPANS)
+        + " | Worst (%) |",
+        "|---|---|" + "---|" * len(SPANS) + "---|",
+    ]
+    for corner, record in records.items():
+        lines.append(f"| {corner} | " + " | ".join(span_cells(record)) + " |")
+    return lines
+
+
 def low_power_section(records):
     # the same comparison with lp high, which no row holds
     lines = [
@@ -100,7 +177,7 @@ def low_power_section(records):
                  f"{_settled(record, 't_transistor_ns', 'transistor_settled')}", _number(error)]
         cells += [_pair(record, key) for key in ("dm_crossover_mhz", "dm_pm_deg", "hd3_dbc", "im3_dbc")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    return lines
+    return lines + span_section(records, "### Settling at each fit span, lp high")
 
 
 def markdown(records, commit, low_power=None):
@@ -133,6 +210,7 @@ def markdown(records, commit, low_power=None):
                      f"{_settled(record, 't_transistor_ns', 'transistor_settled')} | "
                      f"{_number(error) if math.isfinite(error) else 'not given, neither step settles'} | "
                      f"{SETTLING_LIMIT:g}% or less, {verdict} |")
+    lines += span_section(records)
     lines += [
         "",
         "## Loops",
@@ -194,8 +272,9 @@ def markdown(records, commit, low_power=None):
     ]
     for corner, record in records.items():
         figures = record["figures"]
-        cells = [_number(figures[key], 4) for key in
-                 ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz", "slew_v_per_us")]
+        cells = [_number(figures[key], 4) if figures["pole_pair"] or key not in ("f0_mhz", "q_pair") else "none"
+                 for key in ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz",
+                             "slew_v_per_us")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "A negative zero lies in the right half-plane. The slew rate is differential, at the output."]
     if low_power:

@@ -9,7 +9,7 @@ import pytest
 
 from hatba import measure
 from hatba import model_bench as bench
-from hatba.model import Amplifier, Feedback, Ota
+from hatba.model import Amplifier, Feedback, Ota, crossover
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,6 +23,93 @@ def test_fit_recovers_a_known_gain():
     assert p1 == pytest.approx(45e3, rel=1e-3)
     assert p2 == pytest.approx(300e6, rel=0.05)
     assert zero == pytest.approx(-250e6, rel=0.05)
+
+
+# The form of A(s)
+
+def synthetic_loop(ota, points=40):
+    # the three responses that the bench measures, from a known amplifier and divider, on the
+    # loop deck's grid of 40 points a decade from 1 kHz to 10 GHz
+    freq = np.logspace(3, 10, 7 * points + 1)
+    amplifier = Amplifier(ota, Feedback(100.0, 880.0, 1760.0, 600e6))
+    f_cross = crossover(freq, amplifier.loop_gain(freq))[0]
+    return freq, (ota.gain(freq), amplifier.loop_gain(freq), amplifier.closed_loop(freq)), f_cross
+
+
+# what the fit leaves alone, as the bench gives it
+FIXED = Amplifier(Ota(1.0, 1.0, math.inf, slew_v_per_s=140e6), Feedback(100.0, 880.0, 1760.0))
+
+
+def test_two_poles_and_a_zero_keep_the_simple_form():
+    print("model bench: a loop of two poles and a zero is fitted without the pole pair")
+    freq, measured, f_cross = synthetic_loop(Ota(1700, 75e3, 330e6, -380e6))
+    pair, fits, misfits = bench.choose_form(freq, measured, FIXED, f_cross)
+    print(f"model bench: crossover {f_cross / 1e6:.1f} MHz, misfit {100 * misfits[False]:.3f}% of the DC gain "
+          f"with two poles, {100 * misfits[True]:.3f}% with the pair")
+    assert not pair
+    assert misfits[False] < 0.01
+    assert math.isinf(fits[False].ota.f0_hz)
+    assert fits[False].ota.p2_hz == pytest.approx(330e6, rel=0.02)
+    assert fits[False].ota.z_hz == pytest.approx(-380e6, rel=0.02)
+
+
+def test_a_resonant_pair_is_kept():
+    print("model bench: a loop with a resonant pole pair above the crossover keeps the pair")
+    freq, measured, f_cross = synthetic_loop(Ota(1700, 75e3, 330e6, -380e6, f0_hz=220e6, q=1.6))
+    pair, fits, misfits = bench.choose_form(freq, measured, FIXED, f_cross)
+    print(f"model bench: crossover {f_cross / 1e6:.1f} MHz, misfit {100 * misfits[False]:.1f}% of the DC gain "
+          f"with two poles, {100 * misfits[True]:.3f}% with the pair")
+    assert pair
+    assert misfits[False] > bench.PAIR_TOLERANCE
+    assert misfits[True] < 0.01
+    assert fits[True].ota.f0_hz == pytest.approx(220e6, rel=0.02)
+    assert fits[True].ota.q == pytest.approx(1.6, rel=0.02)
+
+
+def test_a_weak_pair_within_the_tolerance_keeps_the_simple_form():
+    print("model bench: a heavily damped pair far above the crossover is not worth the pair")
+    freq, measured, f_cross = synthetic_loop(Ota(1700, 75e3, 330e6, -380e6, f0_hz=900e6, q=0.5))
+    pair, _, misfits = bench.choose_form(freq, measured, FIXED, f_cross)
+    print(f"model bench: misfit {100 * misfits[False]:.2f}% of the DC gain with two poles")
+    assert misfits[False] <= bench.PAIR_TOLERANCE
+    assert not pair
+
+
+@pytest.mark.parametrize("garble", ["nan", "zero", "short", "falling"])
+def test_garbled_responses_fail_the_form(garble):
+    print(f"model bench: a measured loop that is {garble} fails the fit")
+    freq, measured, f_cross = synthetic_loop(Ota(1700, 75e3, 330e6, -380e6))
+    gain, loop, closed = (values.copy() for values in measured)
+    if garble == "nan":
+        closed[100] = np.nan
+    elif garble == "zero":
+        gain[50] = 0
+    elif garble == "short":
+        loop = loop[:-1]
+    else:
+        freq = freq[::-1]
+    with pytest.raises(bench.BenchError):
+        bench.choose_form(freq, (gain, loop, closed), FIXED, f_cross)
+
+
+def test_a_span_beyond_the_axis_fails():
+    print("model bench: a fit span past the end of the measured axis fails")
+    freq, measured, f_cross = synthetic_loop(Ota(1700, 75e3, 330e6, -380e6))
+    with pytest.raises(bench.BenchError, match="does not reach"):
+        bench.fit_form(freq[freq < 2e8], tuple(values[freq < 2e8] for values in measured), FIXED, f_cross, 6, False)
+
+
+def test_settle_error_against_bounds():
+    print("model bench: the settling difference is in %, and not given when neither step settles")
+    assert bench.settle_error((18e-9, True), (20e-9, True)) == pytest.approx(10.0)
+    assert bench.settle_error((bench.STEP_WINDOW, False), (20e-9, True)) > 100
+    assert bench.settle_error((bench.STEP_WINDOW, False), (bench.STEP_WINDOW, False)) is None
+
+
+def test_every_span_is_recorded_and_the_default_among_them():
+    print("model bench: the spans are 3 to 6 crossovers, with the default span among them")
+    assert bench.SPANS == (3, 4, 5, 6)
+    assert bench.FIT_SPAN in bench.SPANS
 
 
 def test_slew_rate_of_a_ramp():

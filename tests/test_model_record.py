@@ -16,7 +16,11 @@ def figures(**values):
         "hd3_dbc": -63.5, "hd3_stage_dbc": -103.0, "im3_dbc": -41.7, "noise_nv": 12.0,
         "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "f0_mhz": 250.0, "q_pair": 1.5, "beta0": 0.355,
         "beta_pole_mhz": 285.0, "slew_v_per_us": 54.0,
+        "pole_pair": 1, "fit_misfit_pct": 9.7, "two_pole_misfit_pct": 21.6, "pair_misfit_pct": 9.7,
     }
+    for span, error in zip(model_record.SPANS, (19.5, 21.2, 2.5, 9.54)):
+        known.update({f"settle_error_span{span}_pct": error, f"t_model_span{span}_ns": 31.6,
+                      f"model_settled_span{span}": 1})
     known.update(values)
     return known
 
@@ -97,3 +101,83 @@ def test_low_power_runs_are_read_and_recorded(tmp_path):
     print("model record: a missing lp run fails")
     with pytest.raises(RecordError, match="ss_hot_lp"):
         model_record.read_corner("ss_hot", tmp_path, "abc123", low_power=True)
+
+
+# Settling at each fit span
+
+def span_table(text, title="## Settling at each fit span"):
+    return text.split(title, 1)[1].split("\n## ", 1)[0]
+
+
+def test_record_has_the_span_table(tmp_path):
+    print("model record: runs/model.md gets the settling agreement at 3 to 6 crossovers, with the form, at every "
+          "corner")
+    for corner in ("tt", "ff_hot"):
+        write_corner(tmp_path, corner, LOGS)
+    records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ff_hot")}
+    records["tt"]["figures"].update(pole_pair=0, fit_misfit_pct=4.2, two_pole_misfit_pct=4.2, pair_misfit_pct=3.9,
+                                    settle_error_span3_pct=6.04, settle_error_span6_pct=12.0)
+    text = model_record.markdown(records, "abc123")
+    table = span_table(text)
+    assert "up to 5 crossovers for the row" in table and "3, 4 and 6 crossovers" in table
+    assert "more than 10% of its DC gain" in table
+    assert ("| Corner | Form of A(s) (closed-loop misfit, two poles / with the pair, % of DC gain) | 3 crossovers (%) "
+            "| 4 crossovers (%) | 5 crossovers, the row (%) | 6 crossovers (%) | Worst (%) |") in table
+    assert "| tt | two poles and a zero (4.2 / 3.9) | 6.04 | 21.2 | 2.5 | 12 | 21.2, beyond 15% |" in table
+    assert "| ff_hot | with the pole pair (21.6 / 9.7) | 19.5 | 21.2 | 2.5 | 9.54 | 21.2, beyond 15% |" in table
+
+    print("model record: the parameters give no pole pair where the form has none")
+    parameters = text.split("## Parameters", 1)[1]
+    assert "| tt | 68.2 | 36.5 | 996 | -270 | none | none | 0.355 | 285 | 54 |" in parameters
+    assert "| ff_hot | 68.2 | 36.5 | 996 | -270 | 250 | 1.5 | 0.355 | 285 | 54 |" in parameters
+
+
+def test_span_cells_of_bounds_and_failed_fits():
+    print("model record: a span against the window is a lower bound, a failed fit and an unsettled pair are said")
+    record = {"figures": figures(settle_error_span3_pct=1.2, settle_error_span4_pct=3.0, model_settled_span4=0)}
+    del record["figures"]["t_model_span6_ns"], record["figures"]["settle_error_span6_pct"]
+    cells = model_record.span_cells(record)
+    assert cells == ["with the pole pair (21.6 / 9.7)", "1.2", "3 or more (window)", "2.5", "no fit",
+                     "3, within 15%"]
+    unsettled = figures(transistor_settled=0, model_settled_span5=0)
+    del unsettled["settle_error_span5_pct"]
+    assert model_record.span_cells({"figures": unsettled})[3] == "not given, neither step settles"
+
+
+GARBLED = [
+    ("no form", {"pole_pair": None}, "pole_pair"),
+    ("a form of 2", {"pole_pair": 2}, "pole_pair"),
+    ("a misfit of nan", {"two_pole_misfit_pct": float("nan")}, "two_pole_misfit_pct"),
+    ("a negative difference", {"settle_error_span4_pct": -1.0}, "settle_error_span4_pct"),
+    ("a difference in words", {"settle_error_span3_pct": "12"}, "settle_error_span3_pct"),
+    ("no difference though both settled", {"settle_error_span6_pct": None}, "settle_error_span6_pct"),
+    ("no settled flag", {"model_settled_span5": None}, "model_settled_span5"),
+]
+
+
+@pytest.mark.parametrize("name, change, message", GARBLED, ids=[case[0] for case in GARBLED])
+def test_garbled_span_figures_fail_the_corner(tmp_path, name, change, message):
+    print(f"model record: a model record with {name} fails the corner")
+    write_corner(tmp_path, "tt", LOGS)
+    path = tmp_path / "tt" / "spec" / "model" / "tt" / "model.json"
+    record = json.loads(path.read_text())
+    for key, value in change.items():
+        if value is None:
+            del record["figures"][key]
+        else:
+            record["figures"][key] = value
+    path.write_text(json.dumps(record))
+    with pytest.raises(RecordError, match=message):
+        model_record.read_corner("tt", tmp_path, "abc123")
+
+
+def test_low_power_section_has_its_span_table(tmp_path):
+    print("model record: the lp section gets its own span table")
+    write_corner(tmp_path, "tt", LOGS)
+    write_corner(tmp_path, "tt" + model_record.LOW_POWER, LOGS)
+    full = model_record.read_corner("tt", tmp_path, "abc123")
+    low = model_record.read_corner("tt", tmp_path, "abc123", low_power=True)
+    low["figures"]["settle_error_span6_pct"] = 31.0
+    text = model_record.markdown({"tt": full}, "abc123", {"tt": low})
+    table = span_table(text, "### Settling at each fit span, lp high")
+    assert "| tt | with the pole pair (21.6 / 9.7) | 19.5 | 21.2 | 2.5 | 31 | 31, beyond 15% |" in table
