@@ -11,6 +11,6 @@ Above the crossover, drv over vx turns upward through a right-half-plane zero, a
 
 Fix
 ---
-The zero is fitted through its inverse, so that it may lie in either half-plane, and A(s) and the divider's pole are then refined against the in-loop A, the Tian loop gain and the closed loop from the mixer together, up to three times the crossover, with the poles held between half and thirty times the crossover. The DC curve now takes the place of the output in the dominant pole's leak, so it sets the DC gain at each level and leaves the gain-bandwidth product alone. The settling error is 1.9 to 8.9% over the corners in ``make model`` on revision cfdf0a3 (runs/model.md, model against extracted).
+The zero is fitted through its inverse, so that it may lie in either half-plane, and A(s) and the divider's pole are then refined against the in-loop A, the Tian loop gain and the closed loop from the mixer together, up to three times the crossover (five since the pole pair, with the form of A(s) chosen by the rule in doc/notes/model_settling_pole_pair.rst), with the poles held between half and thirty times the crossover. The DC curve now takes the place of the output in the dominant pole's leak, so it sets the DC gain at each level and leaves the gain-bandwidth product alone. The settling error is 1.9 to 8.9% over the corners in ``make model`` on revision cfdf0a3 (runs/model.md, model against extracted).
 
-The step at ff_hot overshoots by about 0.1% of its size in the model and by 0.02% in the transistors, so the model's settling time there sits at the edge of the band. Refits of the same ff_hot runs up to 2.5 and 4 crossovers give 11.6% and 16.2%, against 1.9% at 3, so the figure at ff_hot is sensitive to the fit and is watched by the model_settling row at every corner in CI.
+The step at ff_hot overshoots by about 0.1% of its size in the model and by 0.02% in the transistors, so the model's settling time there sits at the edge of the band. Refits of the same ff_hot runs up to 2.5 and 4 crossovers give 11.6% and 16.2%, against 1.9% at 3, so the figure at ff_hot is sensitive to the fit and is watched by the model_settling row at every corner in CI. The model bench now also gives the settling error at fits up to 3, 4, 5 and 6 crossovers, and runs/model.md tables them at every corner.
