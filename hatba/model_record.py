@@ -98,26 +98,28 @@ def _percent(figures, name):
 
 
 def span_cells(record):
-    # the form of A(s), its cell, and the settling agreement's cells at each fit span with the
-    # worst of them, checked; a span whose fit failed has no model time, and a span with a
-    # time but no difference must be one where neither step settled
+    # the cells of one corner in the span table, its figures checked: the form of A(s) with both
+    # misfits, the settling agreement at each fit span and the worst of them; a span whose fit
+    # failed has no model time, and a span with a time but no difference must be one where
+    # neither step settled
     figures = record["figures"]
     pair = _flag(figures, "pole_pair")
     misfits = [_percent(figures, name) for name in ("two_pole_misfit_pct", "pair_misfit_pct")]
+    transistor_settled = _flag(figures, "transistor_settled")
     cells, errors = [], []
     for span in SPANS:
         if f"t_model_span{span}_ns" not in figures:
             cells.append("no fit")
             continue
-        settled = _flag(figures, f"model_settled_span{span}") and _flag(figures, "transistor_settled")
+        model_settled = _flag(figures, f"model_settled_span{span}")
         if f"settle_error_span{span}_pct" not in figures:
-            if _flag(figures, f"model_settled_span{span}") or _flag(figures, "transistor_settled"):
+            if model_settled or transistor_settled:
                 raise RecordError(f"the model bench gave no settle_error_span{span}_pct, though a step settled")
             cells.append("not given, neither step settles")
             continue
         error = _percent(figures, f"settle_error_span{span}_pct")
         errors.append(error)
-        cells.append(_number(error) + ("" if settled else " or more (window)"))
+        cells.append(_number(error) + ("" if model_settled and transistor_settled else " or more (window)"))
     if errors:
         worst = max(errors)
         verdict = "within" if worst <= SETTLING_LIMIT else "beyond"
