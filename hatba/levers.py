@@ -70,7 +70,7 @@ def figures(bench, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hatba.levers")
-    parser.add_argument("--benches", default="loop,ac")
+    parser.add_argument("--benches", default=os.environ.get("LEVER_BENCHES", "loop,ac"))
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
