@@ -222,3 +222,33 @@ The low-power mode was read once against the bias block and the recorded runs be
      - minor
      - The mode's HD3 row runs at ff_hot as well as ss_cold and ss_hot.
      - hd3_half bench with lp high at ss_cold, ss_hot and ff_hot (lp_hd3 row, worst -54.7 dBc at ff_hot by ``signoff sim``).
+
+Review of the damped output stage
+---------------------------------
+
+The damped output stage, the model's distortion and gain steps were read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, before the stage was changed. The three findings below bear on the damped stage; findings 37 to 43 stay with the gain steps and the model's distortion, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - The plan blamed the ring near 200 MHz on the Miller branch as an active inductor on o2, but with its own values the branch alone gives a Q near 0.6 and no peak, and its lever "less C1" would raise the Q.
+     - serious
+     - The cause was measured before a lever was chosen. The o2 impedance, with Rz and C1 halved in turn and with the loop opened at vx, and the follower's input admittance with its real load show that the branch with the follower's measured conductance (-0.63 to -0.71 mS where o2 rings on its own) accounts for the open-loop Q within 20%, and that the main loop, whose phase crossing sits at the ring, multiplies it by 1.5 to 1.9. Halving C1 raised the Q as the finding says. The stage gained a differential RC damper on o2 and Cf across each Rf.
+     - resonance bench (``signoff sim signoff/hatba.toml resonance``) at ss_cold and ff_cold on the schematic and the extraction, and the lever survey, both in runs/resonance.md; the dm_gain_margin, cm_gain_margin and closed_loop_rise rows at every corner in both modes.
+   * - 36
+     - Gain 1 would carry 1.48 times the loop gain; on the undamped loop that leaves 6.1 dB of gain margin at ff_hot, and a stage that only reaches the 10 dB row would leave gain 1 near 6.6 dB.
+     - serious
+     - The damped stage aims at 13.5 dB of gain margin and 64 deg at ff_hot in both modes. Gain steps are not built.
+     - loop bench at ff_hot in both modes, recorded in runs/resonance.md against the aim.
+   * - 48
+     - The o2 test planned on the schematic would miss the extracted o2-to-source coupling and the p-well capacitance on the follower's source, while the Q was measured on the extraction.
+     - serious
+     - The impedance and admittance runs were made on both netlists. The extracted coupling and p-well capacitance are counted in the follower's admittance; neither raises the Q, and the extraction rings at a lower Q than the schematic.
+     - resonance bench with and without ``--schematic`` at ss_cold and ff_cold, in runs/resonance.md.
