@@ -47,9 +47,6 @@ WELL_GAP = 3.0
 WELL_MARGIN = 2.0
 MOS_DUMMY_FINGERS = 2
 
-# the met5 nets join the Miller capacitors' top plates to Rz
-MET5_NETS = ("xgain_zp", "xgain_zn")
-
 # inner nets labelled, so that they keep their names in the extraction and under a fault
 PROBED = ("vxp", "vxn", "o1p", "o1n", "o2p", "o2n", "xfb_fbp", "xfb_fbn")
 
@@ -73,7 +70,8 @@ FLOORPLAN = (
                  "xgain.xm3n", "xgain.xm3p",
                  "xgain.xclampp", "xgain.xclampn", "xbias.xclampn", "xbias.xinvn", "xbias.xpassn",
                  "xbias.xlpon", "xbias.xlpen"]),
-    ("followers", [("well", ["xfol.xm4p", "xfol.xm4p"]), "|", ("well", ["xfol.xm4n", "xfol.xm4n"])]),
+    ("followers", [("well", ["xfol.xm4p", "xfol.xm4p"]), "xgain.xrdp", "xgain.xcdp", "|",
+                   "xgain.xcdn", "xgain.xrdn", ("well", ["xfol.xm4n", "xfol.xm4n"])]),
     ("miller", ["xgain.xrzp", "xgain.xccp1", "xgain.xccp2", "|", "xgain.xccn1", "xgain.xccn2", "xgain.xrzn"]),
     ("drivers", ["~xin.xmcp", "xin.xmcp", "xin.xmcn", "xin.xmfp", "xin.xmcn", "xin.xmcp",
                  "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "xgain.xm2p", "|",
@@ -84,10 +82,10 @@ FLOORPLAN = (
                 "~xcmfb.xload", "xcmfb.xload", "xcmfb.xrefload", "xcmfb.xrefload", "xcmfb.xload",
                 "~xcmfb.xload", "xbias.xvbp"]),
     ("pair_b", ["~xin.xm1n", "xin.xm1n", "xin.xm1p", "xin.xm1p", "xin.xm1n", "~xin.xm1n", "xin.xmt",
-                "~xfb.xrip", "xfb.xrip", "xfb.xrin", "xfb.xrfp1", "xfb.xrfn1", "xfb.xrfp2", "xfb.xrfn2",
-                "~xfb.xrip",
                 "xgain.xoffp", "xgain.xoffn", "xgain.xhead", "xgain.xhead", "xgain.xhead", "xgain.xhead",
                 "xcmfb.xoff", "xbias.xclampp", "xbias.xinvp", "xbias.xpassp"]),
+    ("feedback", ["xfb.xcfp", "~xfb.xrip", "xfb.xrip", "xfb.xrfn2", "xfb.xrfp1", "xfb.xrfn1", "xfb.xrfp2", "xfb.xrin",
+                  "~xfb.xrin", "xfb.xcfn"]),
     ("degeneration", ["xcmfb.xdegp", "xin.xrsp1", "xin.xrsp2", "|", "xin.xrsn1", "xin.xrsn2", "xcmfb.xdegn"]),
 )
 
@@ -487,6 +485,7 @@ class Entry:
     height: float = 0.0
     x: float = 0.0
     y: float = 0.0
+    lift: float = 0.0
     rotate: bool = False
     well: str = None
 
@@ -526,11 +525,6 @@ def placed_box(entry):
     return (ox + x0, oy + y0, ox + x1, oy + y1)
 
 
-def slots_needed(entry):
-    nets = {entry.nets[t.name] for t in entry.terminals if entry.nets[t.name] not in MET5_NETS}
-    return len(nets)
-
-
 @dataclass
 class Row:
     name: str
@@ -552,6 +546,8 @@ class Layout:
         self.rows = []
         self.stubs = []
         self.track_spans = {}
+        self.plate_nets = set()
+        self.met5_only = set()
 
     # plan
     def plan(self):
@@ -585,7 +581,23 @@ class Layout:
                 if entry.kind == "nmos" and entry.nets["b"] != "vss":
                     raise LayoutError(f"{entry.label}: body on {entry.nets['b']} needs an isolated well")
         self.rows = rows
+        self.plate_nets, self.met5_only = self.plate_nets_of()
         return rows
+
+    def plate_nets_of(self):
+        # A MIM top plate's net that reaches one other terminal and no bottom plate, as Cc and Rz
+        # do, is joined on met5 alone and needs no strap or track.
+        terminals = {}
+        tops = set()
+        for device in self.devices.values():
+            nets = [self.names.get(net, net) for net in device.nets]
+            if kind_of(device.model) == "mim":
+                tops.add(nets[0])
+                terminals.setdefault(nets[1], []).append(device.name)
+                continue
+            for net in nets:
+                terminals.setdefault(net, []).append(device.name)
+        return tops, {net for net in tops if len(terminals.get(net, [])) == 1}
 
     def take(self, item, pools, taken):
         dummy = item.startswith("~")
@@ -652,7 +664,7 @@ class Layout:
         else:
             entry.terminals = []
         entry.height = entry.box[3] - entry.box[1]
-        needed = len({entry.nets[t.name] for t in entry.terminals if entry.nets[t.name] not in MET5_NETS})
+        needed = len({entry.nets[t.name] for t in entry.terminals if entry.nets[t.name] not in self.met5_only})
         entry.width = snap(max(entry.box[2] - entry.box[0], needed * SLOT + 1.2))
 
     def describe_well(self, entry):
@@ -677,7 +689,7 @@ class Layout:
                 for item in [entry] + entry.children:
                     for terminal in item.terminals:
                         net = item.nets[terminal.name]
-                        if net not in nets and net not in MET5_NETS:
+                        if net not in nets and net not in self.met5_only:
                             nets.append(net)
                 if entry.kind == "mim":
                     nets.append(entry.nets["bottom"]) if entry.nets["bottom"] not in nets else None
@@ -712,6 +724,12 @@ class Layout:
             row.height = height
             row.y = snap(y)
             band = len(nets) * TRACK_PITCH + 0.2
+            mims = [e for e in real if e.kind == "mim"]
+            if mims and height - max(e.height for e in mims) >= 0.5 + band + MIM_MARGIN + 0.3:
+                # MIMs shorter than the row sit at its top, clear of the tracks below them
+                row.tracks_above = False
+                for entry in mims:
+                    entry.lift = snap(height - entry.height)
             base = row.y + (height + 0.8 if row.tracks_above else 0.5)
             for index, net in enumerate(nets):
                 row.tracks[net] = snap(base + index * TRACK_PITCH + TRACK / 2)
@@ -760,7 +778,7 @@ class Layout:
                     continue
                 self.draw_entry(row, entry)
         self.draw_unions()
-        say("joining the Miller capacitors on met5")
+        say("joining the MIM top plates on met5")
         self.draw_met5()
         say("drawing stubs")
         for row in self.rows:
@@ -773,7 +791,7 @@ class Layout:
 
     def origin(self, entry, row):
         x = entry.x + entry.width / 2 - (entry.box[0] + entry.box[2]) / 2
-        y = row.y - entry.box[1]
+        y = row.y - entry.box[1] + entry.lift
         return snap(x), snap(y)
 
     def draw_entry(self, row, entry):
@@ -812,13 +830,15 @@ class Layout:
     def draw_straps(self, entry, origin, x0, x1):
         ox, oy = origin
         entry.straps = []
+        entry.stacks = []
         merged = {}
         for terminal in entry.terminals:
             net = entry.nets[terminal.name]
             for pad in terminal.pads:
                 self.rect(M1, pad[0] + ox, pad[1] + oy, pad[2] + ox, pad[3] + oy)
-            if net in MET5_NETS:
-                entry.stack = (net, terminal, origin)
+            if net in self.plate_nets:
+                entry.stacks.append((net, terminal, origin))
+            if net in self.met5_only:
                 continue
             y = terminal.y + oy
             via_xs = [vx + ox for vx, _ in terminal.vias]
@@ -857,11 +877,10 @@ class Layout:
             stacks = {}
             plates = {}
             for entry in row.entries:
-                if getattr(entry, "stack", None):
-                    net, terminal, (ox, oy) = entry.stack
+                for net, terminal, (ox, oy) in getattr(entry, "stacks", []):
                     x = terminal.vias[0][0] + ox + 0.6
                     y = terminal.y + oy
-                    stacks[net] = (x, y)
+                    stacks.setdefault(net, []).append((x, y))
                 if entry.kind == "mim":
                     ox, oy = entry.origin
                     plate = max(rects(entry.cell, M4), key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
@@ -876,13 +895,16 @@ class Layout:
                                "*", f"{entry.label} plate", keep=(entry.stub_slot, entry.nets["bottom"]))
             for net, entries in plates.items():
                 if net not in stacks:
-                    raise LayoutError(f"{net} joins MIM top plates but reaches no other device")
-                x, y = stacks[net]
+                    raise LayoutError(f"{net} joins MIM top plates but reaches no other device in their row")
+                # the stack nearest the plates
+                middle = sum(e.plate[0] + e.plate[2] for e in entries) / 2 / len(entries)
+                x, y = min(stacks[net], key=lambda stack: abs(stack[0] - middle))
                 self.via(VIA1, x, y, 0.15)
                 self.rect(M2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
                 self.via(VIA2, x, y, 0.2)
                 self.rect(M3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-                self.block(x - 0.3, y - 0.3, x + 0.3, y + 0.3, net, f"{net} stack")
+                # shut to the net's own stubs as well, which could pass closer than the met3 spacing
+                self.block(x - 0.3, y - 0.3, x + 0.3, y + 0.3, "*", f"{net} stack")
                 self.via(VIA3, x, y, 0.2)
                 self.rect(M4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
                 self.via(VIA4, x, y, 0.8)
@@ -911,8 +933,8 @@ class Layout:
                 plate = entry.bottom_plate
                 net = entry.nets["bottom"]
                 track = row.tracks[net]
-                self.stub(row, entry, net, plate[3] - 0.4, track, plate[0], plate[2], top_plate=True,
-                          slot=entry.stub_slot)
+                edge = plate[3] - 0.4 if row.tracks_above else plate[1] + 0.4
+                self.stub(row, entry, net, edge, track, plate[0], plate[2], top_plate=True, slot=entry.stub_slot)
 
     def stub(self, row, item, net, y, track, span0, span1, top_plate=False, slot=None):
         low, high = min(y, track) - 0.2, max(y, track) + 0.2
