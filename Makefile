@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw lef layout layout-png signoff test agreement model sndr rejection datasheet crossings compression cm-range clean
+.PHONY: all setup tables size bench oppoint dda draw lef layout layout-png signoff test agreement model sndr rejection datasheet resonance crossings compression cm-range clean
 
 all: signoff
 
@@ -81,6 +81,14 @@ test:
 # Tian loop gain at 1 kHz against A beta from the ac bench, after a sign-off run
 agreement:
 	$(PYTHON) -m hatba.agreement build/signoff/hatba/spec
+
+# o2 impedance, the follower's admittance and the Miller branch at ss_cold and ff_cold, on the
+# extracted core and on the schematic; runs/resonance.md quotes them
+resonance: draw
+	for corner in ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) resonance --corner $$corner --out build/resonance/$$corner || exit 1; \
+	  signoff sim $(CONFIG) resonance --corner $$corner --schematic --out build/resonance/$${corner}_schematic || exit 1; \
+	done
 
 # shortest benches at the crossings of the ranges, recorded in runs/
 crossings: draw

@@ -107,6 +107,9 @@ LABELS = {
     "dm_gain_margin": "Differential loop gain margin",
     "cm_gain_margin": "Common-mode loop gain margin",
     "closed_loop_rise": "Climb of the closed-loop response above its lowest level",
+    "lp_dm_gain_margin": "Low-power mode: differential loop gain margin",
+    "lp_cm_gain_margin": "Low-power mode: common-mode loop gain margin",
+    "lp_closed_loop_rise": "Low-power mode: climb of the closed-loop response above its lowest level",
 }
 
 # each model figure and the transistor figure beside it, from the model file or a sign-off row

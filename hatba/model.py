@@ -58,14 +58,17 @@ class Feedback:
     r_source: float   # mixer source, per side
     r_in: float       # input resistor, per side
     r_feedback: float  # feedback resistor, per side
-    pole_hz: float = math.inf  # vx node, input capacitance against the resistors
+    pole_hz: float = math.inf  # vx node, its capacitance and Cf against the resistors
+    zero_hz: float = math.inf  # Cf across the feedback resistor, 1 / (2 pi Rf Cf)
 
     def __post_init__(self):
-        for name in ("r_in", "r_feedback", "pole_hz"):
+        for name in ("r_in", "r_feedback", "pole_hz", "zero_hz"):
             if not (getattr(self, name) > 0):
                 raise ModelError(f"Feedback.{name} must be positive")
         if not self.r_source >= 0:
             raise ModelError("Feedback.r_source must not be negative")
+        if math.isfinite(self.zero_hz) and not math.isfinite(self.pole_hz):
+            raise ModelError("a feedback zero needs the vx pole")
 
     @property
     def beta0(self):
@@ -82,11 +85,21 @@ class Feedback:
         return self.alpha0 / self.beta0
 
     def shape(self, freq):
+        # the vx pole, which the source's share sees alone
         s = _s(freq)
         return 1 / (1 + s / (2 * math.pi * self.pole_hz)) if math.isfinite(self.pole_hz) else 1 + 0 * s
 
+    def lead(self, freq):
+        # Cf's zero, which only the output's share sees
+        s = _s(freq)
+        return 1 + s / (2 * math.pi * self.zero_hz) if math.isfinite(self.zero_hz) else 1 + 0 * s
+
+    def alpha(self, freq):
+        return self.alpha0 * self.shape(freq)
+
     def beta(self, freq):
-        return self.beta0 * self.shape(freq)
+        # beta(s) = beta0 (1 + s/zf) / (1 + s/pf)
+        return self.beta0 * self.lead(freq) * self.shape(freq)
 
 
 # common-mode loop
@@ -174,8 +187,7 @@ class Amplifier:
     def closed_loop(self, freq):
         # H = alpha A / (1 + A beta), from the source to the output
         a = self.ota.gain(freq)
-        shape = self.feedback.shape(freq)
-        return self.feedback.alpha0 * shape * a / (1 + self.feedback.beta0 * shape * a)
+        return self.feedback.alpha(freq) * a / (1 + self.feedback.beta(freq) * a)
 
     def hd3(self, amplitude, f0):
         # The DC curve bends where the stage's gain falls, which the dominant pole hides
@@ -188,7 +200,7 @@ class Amplifier:
         return self.stage.hd3_open(amplitude) * referred / abs(1 + self.loop_gain(third))
 
     def transient(self, vin, t_end, t_eval):
-        # States: vx (behind the feedback pole), f (the second pole acting on the pair's drive),
+        # States: vx (behind the feedback pole, led by Cf's share of the output's slope), f (the second pole acting on the pair's drive),
         # g and h (the pole pair, after the zero) and x (the dominant pole, the output).
         # The pair saturates as a tanh whose largest rate of x is the slew rate. The second pole and the zero act ahead of the dominant
         # pole, because a slewing Miller stage ramps o2 itself and the second stage only
@@ -200,6 +212,7 @@ class Amplifier:
         w2 = 2 * math.pi * ota.p2_hz
         w0 = 2 * math.pi * ota.f0_hz
         wb = 2 * math.pi * fb.pole_hz
+        lead = wb / (2 * math.pi * fb.zero_hz) if math.isfinite(fb.zero_hz) else 0.0
         ratio = ota.p2_hz / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
         v_limit = ota.slew_v_per_s / (ota.a0 * w1)
 
@@ -222,8 +235,8 @@ class Amplifier:
                 dg, dh, shaped = h, w0 * w0 * (shaped - g) - w0 / ota.q * h, g
             else:
                 dg = dh = 0.0
-            dvx = wb * (divided - vx) if math.isfinite(wb) else 0.0
             dx = w1 * (ota.a0 * shaped - leak(x))
+            dvx = wb * (divided - vx) - lead * fb.beta0 * dx if math.isfinite(wb) else 0.0
             return [dvx, df, dg, dh, dx]
 
         # start from the settled state at t = 0

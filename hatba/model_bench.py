@@ -258,12 +258,16 @@ def fit_loop(freq, measured, start, f_cross, span, pair=True):
     gain, loop, closed = (values[inside] for values in measured)
     ota, divider = start.ota, start.feedback
 
+    lead = math.isfinite(divider.zero_hz)
+
     def build(x):
         a0, p1, p2, pole = np.exp(x[:4])
         zero = f_cross / x[4] if x[4] != 0 else math.inf
         f0, q = np.exp(x[5:7]) if pair else (math.inf, 0.5)
+        feedback_zero = math.exp(x[-1]) if lead else math.inf
         return Amplifier(Ota(a0, p1, p2, zero, ota.slew_v_per_s, f0, q),
-                         Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole), start.stage)
+                         Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole, feedback_zero),
+                         start.stage)
 
     def residual(x):
         amplifier = build(x)
@@ -274,16 +278,47 @@ def fit_loop(freq, measured, start, f_cross, span, pair=True):
     low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0]
     high = [math.log(ota.a0 * 3), math.log(ota.p1_hz * 10), math.log(30 * f_cross), math.log(100 * f_cross), 2.0]
     inverse_zero = f_cross / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
-    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(10 * f_cross), inverse_zero]
+    pole = divider.pole_hz if math.isfinite(divider.pole_hz) else 10 * f_cross
+    guess = [math.log(ota.a0), math.log(ota.p1_hz), math.log(ota.p2_hz), math.log(pole), inverse_zero]
     if pair:
         low += [math.log(f_cross), math.log(0.3)]
         high += [math.log(30 * f_cross), math.log(5)]
         guess += [math.log(4 * f_cross), 0.0]
+    if lead:
+        # Cf's zero starts where the measured divider puts it and may move by a factor of two
+        low.append(math.log(divider.zero_hz / 2))
+        high.append(math.log(divider.zero_hz * 2))
+        guess.append(math.log(divider.zero_hz))
     guess = [min(max(value, lower + 1e-9), upper - 1e-9) for value, lower, upper in zip(guess, low, high)]
     result = least_squares(residual, guess, bounds=(low, high))
     if not result.success:
         raise BenchError(f"fit of the loop did not converge: {result.message}")
     return build(result.x)
+
+
+def fit_divider(freq, beta, f_max):
+    # beta(s) = beta0 (1 + s/zf) / (1 + s/pf) of the vx divider, read in the loop run as vx
+    # over the output, up to f_max
+    inside = freq <= f_max
+    freq, beta = freq[inside], beta[inside]
+    if freq.size < 10 or not np.all(np.isfinite(beta)) or np.any(beta == 0):
+        raise BenchError("the divider's response is too short or not finite")
+
+    def residual(x):
+        beta0, pole, zero = np.exp(x)
+        s = 2j * math.pi * freq
+        return log_residual(beta0 * (1 + s / (2 * math.pi * zero)) / (1 + s / (2 * math.pi * pole)), beta)
+
+    # start with the zero below the pole and with it above, as a lead and a lag, and keep the better
+    bounds = ([math.log(abs(beta[0]) / 2), math.log(f_max / 100), math.log(f_max / 100)],
+              [math.log(abs(beta[0]) * 2), math.log(1e12), math.log(1e12)])
+    results = [least_squares(residual, [math.log(abs(beta[0])), math.log(pole), math.log(zero)], bounds=bounds)
+               for pole, zero in ((f_max, f_max / 3), (f_max / 3, f_max))]
+    results = [result for result in results if result.success]
+    if not results:
+        raise BenchError("fit of the divider did not converge")
+    _, pole, zero = np.exp(min(results, key=lambda result: result.cost).x)
+    return float(pole), float(zero)
 
 
 def closed_loop_misfit(amplifier, freq, closed, f_max):
@@ -493,8 +528,10 @@ def analyse(folder, temperature):
     # and keep the one that the rule of PAIR_TOLERANCE chooses
     closed = measure.read_wrdata(folder / "closed.dat", ["closed"])["closed"]
     # what the fits leave alone; its Ota carries only the slew rate
-    fixed = Amplifier(Ota(1.0, 1.0, math.inf, slew_v_per_s=slew), Feedback(r_source, r_in, r_feedback),
-                      OutputStage(c1, c3))
+    divider_pole, divider_zero = fit_divider(freq, beta, min(FIT_SPAN * f_cross, 1e9))
+    log(f"divider: pole {divider_pole / 1e6:.1f} MHz, zero {divider_zero / 1e6:.1f} MHz")
+    fixed = Amplifier(Ota(1.0, 1.0, math.inf, slew_v_per_s=slew),
+                      Feedback(r_source, r_in, r_feedback, divider_pole, divider_zero), OutputStage(c1, c3))
     measured_loop = (gain, loops["dm"], closed)
     pair, forms, misfits = choose_form(freq, measured_loop, fixed, f_cross)
     amplifier = forms[pair]
@@ -575,6 +612,7 @@ def analyse(folder, temperature):
         "q_pair": ota.q,
         "beta0": beta0,
         "beta_pole_mhz": pole / 1e6,
+        "beta_zero_mhz": divider.zero_hz / 1e6,
     })
     measured = {
         "dm_crossover_mhz": transistor["dm"].frequency / 1e6,

@@ -269,16 +269,18 @@ def markdown(records, commit, low_power=None):
         "## Parameters",
         "",
         "| Corner | A0 (dB) | p1 (kHz) | p2 (MHz) | zero (MHz) | pole pair f0 (MHz) | Q | beta0 | divider pole (MHz) "
-        "| slew (V/us) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Cf zero (MHz) | slew (V/us) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, record in records.items():
         figures = record["figures"]
         cells = [_number(figures[key], 4) if figures["pole_pair"] or key not in ("f0_mhz", "q_pair") else "none"
                  for key in ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz",
-                             "slew_v_per_us")]
+                             "beta_zero_mhz", "slew_v_per_us")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "A negative zero lies in the right half-plane. The slew rate is differential, at the output."]
+    lines += ["", "A negative zero lies in the right half-plane. The divider's pole and Cf's zero are fitted to vx over "
+              "the output in the loop run; where they lie close together the divider is flat and their place means "
+              "little. The slew rate is differential, at the output."]
     if low_power:
         lines += low_power_section(low_power)
     lines.append("")

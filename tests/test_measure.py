@@ -1383,8 +1383,9 @@ def test_feedback_resistors_schematic(tmp_path):
     print("noise finder: the core's other poly resistors are found and left out")
     subcircuits, top = measure.read_netlist(deck)
     every = {resistor.path: resistor.ends for resistor in measure.core_resistors(subcircuits, top)}
-    # six feedback, two Rz, two DDA degeneration and four input-pair degeneration resistors
-    assert len(every) == 14
+    # six feedback, two Rz, two damper, two DDA degeneration and four input-pair degeneration resistors
+    assert len(every) == 16
+    assert every["xdut.xcore.xgain.xrdp"] == ("o2p", "xgain_dp")
     assert every["xdut.xcore.xgain.xrzp"] == ("o1p", "xgain_zp")
     assert every["xdut.xcore.xin.xrsp1"] == ("xin_sp", "xin_tail")
     assert every["xdut.xcore.xcmfb.xdegn"] == ("xcmfb_sn1", "xcmfb_sn2")

@@ -15,7 +15,7 @@ def figures(**values):
         "dm_crossover_mhz": 33.2, "dm_pm_deg": 74.5, "cm_crossover_mhz": 11.8, "cm_pm_deg": 77.6,
         "hd3_dbc": -63.5, "hd3_stage_dbc": -103.0, "im3_dbc": -41.7, "noise_nv": 12.0,
         "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "f0_mhz": 250.0, "q_pair": 1.5, "beta0": 0.355,
-        "beta_pole_mhz": 285.0, "slew_v_per_us": 54.0,
+        "beta_pole_mhz": 285.0, "beta_zero_mhz": 150.0, "slew_v_per_us": 54.0,
         "pole_pair": 1, "fit_misfit_pct": 9.7, "two_pole_misfit_pct": 21.6, "pair_misfit_pct": 9.7,
     }
     for span, error in zip(model_record.SPANS, (19.5, 21.2, 2.5, 9.54)):
@@ -128,8 +128,8 @@ def test_record_has_the_span_table(tmp_path):
 
     print("model record: the parameters give no pole pair where the form has none")
     parameters = text.split("## Parameters", 1)[1]
-    assert "| tt | 68.2 | 36.5 | 996 | -270 | none | none | 0.355 | 285 | 54 |" in parameters
-    assert "| ff_hot | 68.2 | 36.5 | 996 | -270 | 250 | 1.5 | 0.355 | 285 | 54 |" in parameters
+    assert "| tt | 68.2 | 36.5 | 996 | -270 | none | none | 0.355 | 285 | 150 | 54 |" in parameters
+    assert "| ff_hot | 68.2 | 36.5 | 996 | -270 | 250 | 1.5 | 0.355 | 285 | 150 | 54 |" in parameters
 
 
 def test_span_cells_of_bounds_and_failed_fits():

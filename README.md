@@ -137,12 +137,13 @@ The project needs these tools on the machine:
 | `make tables CORNER=ss TEMP=-40` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and nfet_03v3_nvt into gm/ID, fT, gm/gds and junction-capacitance tables under build/tables |
 | `make size` | prints the sizing sheet from those tables, with the predicted gains, poles, phase margin and headroom |
 | `make bench B=settle CORNER=ff TEMP=85` | runs one bench at one corner (CORNER may also be a corner name such as ss_cold) |
-| `make oppoint` | lists vds minus vdsat of every device at ss_cold and ff_hot into runs/ |
-| `make dda` | sweeps the CMFB amplifier's output current against common mode at ss_cold and ff_hot |
+| `make oppoint` | lists vds minus vdsat of every device at ss_cold and ff_hot into runs/, naming the revision |
+| `make dda` | sweeps the CMFB amplifier's output current against common mode at ss_cold and ff_hot into runs/, naming the revision |
 | `make draw` | draws hatba_core with the kit's Magic device generators into build/layout/hatba_core.gds, and the whole IP, hatba, around it into build/layout/hatba.gds |
 | `make lef` | draws, writes the whole IP's LEF abstract with Magic into build/lef/hatba.lef, each pin with the direction and use of the port table in hatba/lef.py (checked in the written LEF), and copies it to lef/hatba.lef, which signoff holds equal to the one just built |
 | `make layout` | draws both cells, then runs LVS and extraction of each through `signoff extract` |
 | `make layout-png` | draws both cells and writes the picture of the whole IP to doc/img/layout.png |
+| `make resonance` | runs the resonance bench (the o2 impedance, the follower's input admittance and the Miller branch) at ss_cold and ff_cold on the extracted core and on the schematic, the figures that runs/resonance.md quotes |
 | `make crossings` | runs the shorter benches at the crossings of the ranges and records them in runs/crossings.md |
 | `make compression` | steps the mixer's amplitude at ss_cold and ff_hot and records the output swing at 1 dB compression in runs/compression.md (SWEEP_JOBS=1 runs one simulation at a time) |
 | `make cm-range` | sweeps the mixer's common mode at ss_cold and ff_hot and records the range over which the gain stays within 1% of two in runs/cm_range.md |
