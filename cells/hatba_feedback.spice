@@ -12,11 +12,12 @@ xrfn1 vxn fbn vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 xrfn2 fbn outp vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 * phase lead across each Rf
-* Cf 0.5 pF cancels the divider pole that the pair's gate capacitance makes with Rin and Rf at vx
-* (near 300 MHz at ff_hot), which lends 5 to 10 deg at the crossover in both modes without moving it.
-* Cf puts a closed-loop pole near 160 MHz, above the band. Larger Cf raises beta above the
-* crossover and costs gain margin at ss_cold. Top plate on vx, bottom plate on the low-impedance output.
-xcfp vxp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=15.5
-xcfn vxn outp sky130_fd_pr__cap_mim_m3_1 w=16 l=15.5
+* Cf 0.8 pF more than cancels the divider pole that the pair's gate capacitance makes with Rin and
+* Rf at vx, which lends phase at the crossover in both modes without moving it, most with lp high.
+* Cf puts a closed-loop pole near 100 MHz, above the band. More Cf raises beta above the
+* crossover and costs gain margin at ss_cold, which the lower Rz wins back.
+* Top plate on vx, bottom plate on the low-impedance output.
+xcfp vxp outn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=15.5
+xcfn vxn outp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=15.5
 
 .ends hatba_feedback

@@ -16,14 +16,15 @@ xm3n o2n vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd
 * Miller compensation
 * Cc 2.32 pF sets the loop crossover near 50 MHz at tt with beta 0.355, as high as the phase
 * margin allows at ff_hot, because the error at vx near 19 MHz falls with the crossover
-* Rz 770 Ohm, about 2.3/gm2, puts the zero in the left half plane near 150 MHz
-* A larger Rz lifts the phase margin but leaves a doublet that slows the 0.1% settling.
+* Rz near 610 Ohm, about 1.8/gm2, puts the zero in the left half plane near 250 MHz
+* Above the pole split Rz makes o2 inductive, and the ring there grows as sqrt(gm2 Rz), so Rz sits
+* below the 770 Ohm of the undamped stage; Cf across each Rf gives back the phase.
 * The MIM bottom plate sits on the low-impedance o2.
-xrzp o1p zp vss sky130_fd_pr__res_high_po w=2.85 l=5.5
+xrzp o1p zp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
 * two 30 x 19 um units, 1.16 pF each; the kit's generator draws no MIM over 30 um a side
 xccp1 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 xccp2 zp o2p sky130_fd_pr__cap_mim_m3_1 w=30 l=19
-xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=5.5
+xrzn o1n zn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
 xccn1 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 
@@ -31,7 +32,7 @@ xccn2 zn o2n sky130_fd_pr__cap_mim_m3_1 w=30 l=19
 * Above the pole split the Miller branch makes o2 inductive, and at ss_cold (Rz highest) o2 rings
 * near 200 MHz with Q near 2.3 in the loop. 2 x 2k and 0.25 pF in series, 2k and 0.5 pF to a
 * virtual ground on each side, load o2 with about 0.25 mS there and little near the crossover,
-* so the gain margin at ss_cold goes from 7.9 to 10.7 dB. A heavier damper costs phase margin with lp high.
+* so the gain margin at ss_cold goes from 7.9 to about 11 dB. A heavier damper costs phase margin with lp high.
 * Differential only, as the common-mode loop has 12 dB of gain margin or more without it. The two
 * capacitor units face opposite ways, so each side carries one bottom plate.
 xrdp o2p dp vss sky130_fd_pr__res_high_po w=2.85 l=16
