@@ -70,6 +70,43 @@ What the survey shows:
 - A shorter follower damps the ring by its lower Cgs, but HD3 gets worse quickly below L 0.5 and the fs_cold figure too (-48.0 dBc at L 0.35 with the chosen lever). A gate resistor isolates the follower's Cgs and only adds lag. More follower current barely moves the figures.
 - The freed margin went to the follower's width, which lowers its Vgs and gives the driver headroom at the 0.9 V peak. W 1400 and wider took the lp peaking past 0.5 dB. W 1200 is the widest that keeps it.
 
-## The chosen design
+## The first damped stage
 
-Cf of 0.5 pF across each Rf (two cap_mim_m3_1 units of 16 by 15.5 um), a differential damper of 2 x 2k res_high_po and 2 x 0.125 pF MIM across o2p and o2n (0.5 pF and 2k to a virtual ground on each side), and followers of W 1200 at L 0.5. The figures of the drawn design are in the next section.
+Cf of 0.5 pF across each Rf (two cap_mim_m3_1 units of 16 by 15.5 um), a differential damper of 2 x 2k res_high_po and 2 x 0.125 pF MIM across o2p and o2n (0.5 pF and 2k to a virtual ground on each side), and followers of W 1200 at L 0.5. With every device drawn (core 174.4 by 171.5 um, 0.0299 mm2), `make signoff` on revision 5321a3d gave these figures on the extracted whole IP and core:
+
+| Corner | lp | dm GM (dB) | cm GM (dB) | dm PM (deg) | cm PM (deg) | rise (dB) | bandwidth (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | low | 12.36 | 20.26 | 80.0 | 69.7 | 0.00 | 54.0 |
+| tt | high | 15.87 | 17.33 | 68.6 | 61.7 | 0.00 | 50.0 |
+| ss_cold | low | 10.16 | 21.45 | 94.3 | 81.4 | 0.10 | 37.8 |
+| ss_cold | high | 16.68 | 21.95 | 80.6 | 73.3 | 0.00 | 33.7 |
+| ss_hot | low | 12.03 | 21.13 | 86.0 | 75.0 | 0.00 | 36.7 |
+| ss_hot | high | 16.87 | 19.02 | 73.5 | 66.3 | 0.00 | 34.3 |
+| ff_cold | low | 12.33 | 19.13 | 74.2 | 64.5 | 0.00 | 86.3 |
+| ff_cold | high | 14.76 | 15.99 | 64.5 | 57.6 | 0.00 | 70.7 |
+| ff_hot | low | 12.93 | 16.90 | 67.3 | 58.6 | 0.00 | 86.4 |
+| ff_hot | high | 13.15 | 13.53 | 58.8 | 51.4 | 0.46 | 59.8 |
+
+In the same run: HD3 at ss_cold -55.9 dBc (it was -54.3), IM3 at ss_hot -47.9 dBc (it was -47.8), the worst settling 36.3 ns at ss_hot (it was 32.5 ns) and 59.3 ns at ff_hot with lp high (limit 120 ns), power 3.70 mW at tt, and every row of the specification and of the project's own met but model_settling, which the model then met once its divider carried Cf's zero (runs/model.md).
+
+The binding rows were thin: the gain margin at ss_cold with lp low (10.16 dB against 10) and the rise at ff_hot with lp high (0.46 dB against 0.5). At the crossings (`make crossings` on revision 546f404, the same design) the gain margin was 9.98 dB at ss_high_supply_cold, a miss, and the rise with lp high 0.501 dB at ff_low_supply_hot (a row set at a parameter, which the crossings record does not judge). The survey shows that the two pull against each other through the damper and Cf: more damping lifts the first and raises the second, more Cf the reverse.
+
+## The second attempt
+
+The lever left was Rz itself, which the cause runs name as the strongest element of the ring but which also sets the zero that lends phase at the crossover. Lowering Rz lifts the gain margin at ss_cold and costs phase, most with lp high; a larger Cf gives that phase back. The lever survey bench ran each pair on the drawn first damped stage (revision 546f404), at ss_cold with vdd at 1.98 V (the ss_high_supply_cold crossing, `--at vdd=1.98`) and at ff_hot with lp high and vdd at 1.62 V (the ff_low_supply_hot crossing, `--at lp=1 --at vdd=1.62`). Rz is scaled by LEVER_RZ and Cf grown by an ideal capacitor across each drawn one.
+
+| Rz scaled by | Cf added (pF) | Damper C added (pF) | dm GM at ss_high_supply_cold (dB) | rise at ff_low_supply_hot, lp high (dB) | PM at ff_low_supply_hot, lp high (deg) |
+|---|---|---|---|---|---|
+| 1 | 0 | 0 | 9.98 | 0.501 | 58.6 |
+| 1 | 0 | 0.05 | 10.03 | 0.525 (at 1.98 V) | 58.4 (at 1.98 V) |
+| 0.85 | 0 | 0 | 11.18 | 0.678 (at 1.98 V) | 57.3 (at 1.98 V) |
+| 0.85 | 0.2 | 0 | 10.16 | 0.405 | 58.9 |
+| 0.8 | 0.3 | 0 | 10.15 | 0.325 | 59.2 |
+| 1 | 0.2 | 0.05 | 9.03 | 0.286 | 59.9 |
+| 0.85 | 0.3 | 0.05 | 9.76 | 0.325 | 59.3 |
+| 0.8 | 0.2 | 0 | 10.59 | 0.471 | 58.4 |
+| 0.8 | 0.2 | 0.05 | 10.63 | 0.531 | 57.9 |
+| 0.75 | 0.3 | 0 | 10.60 | 0.388 | 58.7 |
+| 0.7 | 0.3 | 0 | 11.07 | 0.456 | 58.2 |
+
+Rz scaled by 0.75 with 0.3 pF more Cf gave the best pair of margins. At the CI corners it gave 10.76 dB of gain margin at ss_cold (lowest of both modes), 0.35 dB of rise at ff_hot with lp high (largest), a common-mode phase margin of 49.8 deg at ff_hot with lp high, HD3 at ss_cold -56.0 dBc, IM3 at ss_hot -47.9 dBc and settling at ss_hot 37.4 ns. The Rz units went from l 5.5 to 4.1 um (about 610 Ohm at tt, 1.8/gm2) and Cf to 25.5 by 15.5 um (about 0.8 pF), which the layout placed in the same outline.
