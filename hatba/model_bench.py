@@ -40,6 +40,7 @@ NOISE_FREQUENCY = 1e6
 # sees only begin. The settling agreement is also given at each of SPANS, with the same form of A(s),
 # so that no record rests on one chosen span.
 FIT_SPAN = 5
+CROSSOVER_WEIGHT = 2.0
 SPANS = (3, 4, 5, 6)
 # The rule for the form of A(s), taken once per corner at FIT_SPAN and kept at every span:
 # A(s) is the specification's two poles and a zero, A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)),
@@ -269,10 +270,14 @@ def fit_loop(freq, measured, start, f_cross, span, pair=True):
                          Feedback(divider.r_source, divider.r_in, divider.r_feedback, pole, feedback_zero),
                          start.stage)
 
+    # the loop gain within an octave of the crossover, which sets the step's tail, counts twice
+    near = np.where((freq > f_cross / 2) & (freq < 2 * f_cross), CROSSOVER_WEIGHT, 1.0)
+    near = np.concatenate([near, near])
+
     def residual(x):
         amplifier = build(x)
         return np.concatenate([log_residual(amplifier.ota.gain(freq), gain),
-                               log_residual(amplifier.loop_gain(freq), loop),
+                               near * log_residual(amplifier.loop_gain(freq), loop),
                                log_residual(amplifier.closed_loop(freq), closed)])
 
     low = [math.log(ota.a0 / 3), math.log(ota.p1_hz / 10), math.log(f_cross / 2), math.log(f_cross), -2.0]
@@ -392,18 +397,18 @@ def differential(vectors, positive, negative):
     return vectors[positive] - vectors[negative]
 
 
-def slew_rate(t, o2, t_step, span=100e-9):
-    # average dv/dt between 20% and 80% of the o2 swing, as a datasheet gives the slew rate
+def slew_rate(t, o2, t_step, span=100e-9, window=1e-9):
+    # The steepest dv/dt of o2 over a 1 ns window, which is the rate that the pair's tanh limits.
+    # A 20% to 80% average reads low once Cf and the damper round the start of the ramp, and the
+    # model then settles late at the fast corners.
     inside = (t >= t_step) & (t <= t_step + span)
     t, o2 = t[inside], o2[inside]
-    start, final = o2[0], np.mean(o2[-20:])
-    progress = (o2 - start) / (final - start)
-    times = []
-    for level in (0.2, 0.8):
-        k = int(np.flatnonzero(progress >= level)[0])
-        fraction = (level - progress[k - 1]) / (progress[k] - progress[k - 1])
-        times.append(t[k - 1] + fraction * (t[k] - t[k - 1]))
-    return 0.6 * abs(final - start) / (times[1] - times[0])
+    if t.size < 2 or not np.all(np.isfinite(o2)) or t[-1] - t[0] < 2 * window:
+        raise BenchError("the o2 record is too short to read a slew rate")
+    steps = 20
+    grid = np.arange(t[0], t[-1], window / steps)
+    values = np.interp(grid, t, o2)
+    return float(np.max(np.abs(values[steps:] - values[:-steps])) / window)
 
 
 def settle_or_bound(t, v, label):

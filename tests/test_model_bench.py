@@ -113,11 +113,28 @@ def test_every_span_is_recorded_and_the_default_among_them():
 
 
 def test_slew_rate_of_a_ramp():
-    print("model bench: a 50 V/us ramp between two levels reads 50 V/us")
+    print("model bench: a 50 V/us ramp between two levels reads 50 V/us, falling or rising")
     t = np.linspace(0, 100e-9, 20001)
     o2 = np.clip(-0.4 + 50e6 * (t - 10e-9), -0.4, 0.4)
     o2[t < 10e-9] = -0.4
     assert bench.slew_rate(t, o2, 10e-9) == pytest.approx(50e6, rel=1e-3)
+    assert bench.slew_rate(t, -o2, 10e-9) == pytest.approx(50e6, rel=1e-3)
+
+
+def test_slew_rate_is_the_steepest_part():
+    print("model bench: a ramp that starts at 25 V/us and then runs at 100 V/us reads 100 V/us, not its average")
+    t = np.linspace(0, 100e-9, 20001)
+    slow = np.clip(25e6 * (t - 10e-9), 0, 0.1)
+    fast = np.clip(100e6 * (t - 14e-9), 0, 0.7)
+    o2 = -0.4 + slow + fast
+    assert bench.slew_rate(t, o2, 10e-9) == pytest.approx(100e6, rel=2e-3)
+
+
+def test_slew_rate_of_a_short_record_fails():
+    print("model bench: a record shorter than the window fails")
+    t = np.linspace(0, 10.5e-9, 11)
+    with pytest.raises(bench.BenchError):
+        bench.slew_rate(t, np.zeros_like(t), 10e-9)
 
 
 def test_step_that_never_settles_gives_the_window():

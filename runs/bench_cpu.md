@@ -28,3 +28,17 @@ The psrr, cmrr and slew rows were measured on revision 0eb7e9c with `-j 2`, one 
 With the whole IP drawn and the psrr, cmrr and slew benches in CI, `.ci/run` on a clean clone of revision b62f4b8 with an empty HOME took 604 s of wall time on the 8-core machine, unit tests, both sign-off runs with their faults and the agreement check included. The psrr, cmrr and slew rows above were measured on the core's extraction (revision 0eb7e9c), before the benches that place hatba simulated the whole IP's extraction; they were not measured again.
 
 With the low-power mode's rows (the loop, ac, settle, function, startup and hd3_half benches run again with lp high, and the modes, mode_change and disabled benches in both modes), `.ci/run` on a clean clone of revision 6b6acd5 with an empty HOME took 1004 s of wall time, of which the spec check of signoff/hatba.toml took 630 s and its four faults 187 s. The CPU time of each new bench was not measured on its own.
+
+## The damped output stage
+
+The benches that changed with the damped stage were timed alone with `/usr/bin/time signoff sim signoff/hatba.toml BENCH --corner CORNER` on the first damped stage (the start-up bench on revision 5321a3d, the loop and ac benches on 546f404) and on the final one (the model and resonance benches on 64744ac), each on the whole IP's or the core's extraction, while other runs shared the machine, so the wall times are loose and the CPU times (user time of signoff, ngspice and the scripts) are the figures to read. A `signoff sim` of a bench that rows hold in both modes runs it twice, once with lp low and once with lp high.
+
+| Bench | Corner | Runs | CPU (s) | Per run (s) | Before the damped stage, per run (s) |
+|---|---|---|---|---|---|
+| loop, with the gain margins in its post script | ff_hot | 2 | 29.9 | 15 | 8.0 |
+| ac, with the closed-loop rise in its post script | ff_hot | 2 | 20.7 | 10 | 7.1 |
+| model, with the fits and model steps at four spans | ff_hot | 1 | 119.1 | 119 | 88 |
+| startup | ss_cold | 2 | 541.5 | 271 | 233 (same bench on revision 41c3eb4, timed the same way in this session) |
+| resonance, not in CI | ss_cold | 1 | 50.8 | 51 | |
+
+The loop and ac benches take longer partly because the extracted netlist grew (wider followers, the damper and Cf) and partly because of their post scripts. The start-up bench, four copies of the whole IP for 3 us, is the longest run in CI; it was timed on the earlier design as well to separate the design's share (16%) from the machine's.
