@@ -179,11 +179,19 @@ def simulate(folder, name, text):
 
 def fit_resonance(freq, z):
     # Z(s) = R (1 + s/wz) / (1 + s/(Q w0) + s^2/w0^2) about the peak of |Z| above 20 MHz
+    freq, z = np.asarray(freq, dtype=float), np.asarray(z, dtype=complex)
+    if freq.shape != z.shape or freq.size < 10 or not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z))):
+        raise ResonanceError("the impedance is not a finite response on its frequency axis")
+    if not np.all(np.diff(freq) > 0):
+        raise ResonanceError("the frequency axis does not rise")
     magnitude = np.abs(z)
     above = freq >= 20e6
     if not above.any():
         raise ResonanceError("the sweep ends below 20 MHz")
     peak = np.flatnonzero(above)[np.argmax(magnitude[above])]
+    if peak == np.flatnonzero(above)[0] or peak == freq.size - 1:
+        # |Z| only falls above 20 MHz, so there is no ring to fit
+        return {"ring": 0}
     f_peak = freq[peak]
     inside = (freq >= f_peak / FIT_SPREAD) & (freq <= f_peak * FIT_SPREAD)
     f, measured = freq[inside], z[inside]
@@ -205,7 +213,7 @@ def fit_resonance(freq, z):
             best = result
     r, f0, q, fz = np.exp(best.x)
     misfit = float(np.max(np.abs(residual(best.x))))
-    return {"f_peak_mhz": f_peak / 1e6, "z_peak_ohm": float(magnitude[peak]), "f0_mhz": f0 / 1e6, "q": q,
+    return {"ring": 1, "f_peak_mhz": f_peak / 1e6, "z_peak_ohm": float(magnitude[peak]), "f0_mhz": f0 / 1e6, "q": q,
             "fz_mhz": fz / 1e6, "misfit": misfit}
 
 
@@ -223,6 +231,8 @@ def o2_figures(data):
     v_o2 = differential(data, "v(xdut.o2{side})")
     z = v_o2 / 1.0
     fit = fit_resonance(freq, z)
+    if not fit["ring"]:
+        return fit
     i_follower = differential(data, "i(v.xdut.vfol{side})")
     y = at(freq, i_follower / v_o2, fit["f0_mhz"] * 1e6)
     w = 2 * math.pi * fit["f0_mhz"] * 1e6
@@ -323,6 +333,8 @@ def main(argv=None):
         if key.startswith("node_"):
             print(f"{key[5:]} = {value:.6g}")
     base = figures["base"]
+    if not base["ring"]:
+        return 0
     gm2, rz = figures["node_gm2_ms"] / 1e3, figures["node_rz_ohm"]
     c1, c2 = figures["node_c1_pf"] * 1e-12, (figures["node_c2_pf"] + base["follower_c_ff"] / 1e3) * 1e-12
     g = base["follower_g_ms"] / 1e3 + figures["node_g2_ms"] / 1e3
