@@ -110,3 +110,16 @@ The lever left was Rz itself, which the cause runs name as the strongest element
 | 0.7 | 0.3 | 0 | 11.07 | 0.456 | 58.2 |
 
 Rz scaled by 0.75 with 0.3 pF more Cf gave the best pair of margins. At the CI corners it gave 10.76 dB of gain margin at ss_cold (lowest of both modes), 0.35 dB of rise at ff_hot with lp high (largest), a common-mode phase margin of 49.8 deg at ff_hot with lp high, HD3 at ss_cold -56.0 dBc, IM3 at ss_hot -47.9 dBc and settling at ss_hot 37.4 ns. The Rz units went from l 5.5 to 4.1 um (about 610 Ohm at tt, 1.8/gm2) and Cf to 25.5 by 15.5 um (about 0.8 pF), which the layout placed in the same outline.
+
+## The ring on the final design
+
+`make resonance` on revision 64744ac (the final cells; the ff_cold run on the extraction was made again on fd648bd, whose resonance bench reports "no ring" where the impedance only falls above 20 MHz rather than fitting noise) gives, with the damper's and Cf's loads now part of the node:
+
+| Netlist, corner | f0 (MHz) | Q in the loop | Peak of the o2 impedance (Ohm) | Q, Rz halved | Q, C1 halved | Q, loop open | Before the damper: Q in the loop, peak (Ohm) |
+|---|---|---|---|---|---|---|---|
+| extracted, ss_cold | 229 | 1.87 | 734 | 1.14 | 2.50 | 0.99 | 2.32, 1260 |
+| schematic, ss_cold | 281 | 2.19 | 853 | 1.25 | 3.07 | 1.12 | 2.95 |
+| extracted, ff_cold | 160 | 1.10 | 631 | 0.78 | 1.59 | no ring | 1.46 |
+| schematic, ff_cold | 212 | 1.21 | 655 | 0.74 | 1.70 | 0.74 | 1.65 |
+
+The damper and the lower Rz take the open-loop Q to 1 or below, and the peak of the o2 impedance falls by 40% at ss_cold. The in-loop Q stays near 1.9 at ss_cold, because the ring still sits near the loop's phase crossing; what the rows hold is the loop's gain there, which Cf and the damper together keep 10 dB or more below unity at every corner.
