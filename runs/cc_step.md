@@ -1,5 +1,7 @@
 # Settling against the Miller capacitor
 
+This record is history: it was made on the schematic of revision a059635, long before the output stage was damped, and it was not made again.
+
 This run checks that the 0.1% settling time moves smoothly with the design, as it must for the behavioural model to be fitted to it. Each Miller capacitor is now two cap_mim_m3_1 units of 30 by 22.7 um per side (cells/hatba_gain_stage.spice), and the step is made on those units. Copies of cells/hatba_gain_stage.spice were made with the length of all four units changed to 21.56 um and to 23.84 um, with w kept at 30 um, so every unit stays within the kit generator's 30 um limit. The kit's MIM model scales the capacitance with (w + dw) times (l + dw), so these lengths move Cc by 5.0% either way at the typical cap corner, 4.97% at the high one and 5.01% at the low one.
 
 | Unit length | Cc per side at tt | Change |

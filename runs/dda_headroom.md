@@ -1,5 +1,7 @@
 # DDA headroom at sf_cold
 
+This record is history: its runs were made on revision 268aadf and were not made again on the damped stage, whose DDA and bias blocks are unchanged; `make crossings` gives the figure at sf_cold on the design as it stands (runs/crossings.md).
+
 At sf_cold (sf, 1.62 V, -40 C, typical passives) the crossings run on commit 268aadf gave -34.9 mV for dda_headroom, against 50 mV or more. With outp at 0.9 V, the DDA's xsensep had its drain (vcmfb) at 0.747 V and its source at 0.664 V, so it sat in triode. A trial revision (attempt 3b below) widened the CMFB shares and the DDA diodes fivefold at L 1 um and doubles the DDA current, which gave 77.6 mV there and kept every row that has a bench met at the five corners and at the six crossings. The price was 1.5 dB of the worst dc_gain, 4.3 degrees of the worst cm_phase_margin, 0.14 mW at tt and a larger layout. Every figure below comes from the schematic with its estimated wire loads.
 
 ## Cause

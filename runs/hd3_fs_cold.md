@@ -1,5 +1,7 @@
 # HD3 at fs_cold: what sets it, and three attempts
 
+This record is history: its attempts ran on the designs named below, before the output stage was damped. With the damper, Cf and followers of W 1200, `make crossings` gives HD3 at fs_cold on the design as it stands (runs/crossings.md).
+
 `make crossings` on revision 1292b7c gave HD3 at fs_cold (fs, 1.62 V, -40 C) of -48.8 dBc on the extracted core, against the hd3 row's -50 dBc and the crossings' aim of -56 dBc; it was -51.1 dBc before the linearity work.
 
 ## Cause

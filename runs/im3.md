@@ -1,5 +1,7 @@
 # IM3 near the band edge: baseline, levers and three attempts
 
+This record is history: its levers and attempts ran on the designs named below, before the output stage was damped. The im3 row of `signoff run` gives the figure on the design as it stands.
+
 The im3 bench (benches/im3.sp) drives two equal tones at 18.6 and 19.8 MHz from the mixer, each levelled by its own small-signal run to 0.2 V peak differential at the output, starts from the operating point and records 2.2667 us, a whole number of periods of both tones. `python3 -m hatba.measure im3` takes the worse of the products at 2 f1 - f2 and 2 f2 - f1 against the smaller tone. Every figure here was made with
 
     signoff sim signoff/hatba.toml im3 [loop ...] --corner CORNER [--schematic]

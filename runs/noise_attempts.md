@@ -1,5 +1,7 @@
 # Input noise at ss_hot: three attempts
 
+This record is history: its attempts ran on the schematic of revision 1d3968c and were not made again. The noise row of `signoff run` now gives the extracted figure at every sign-off.
+
 The stretch noise row was 15.45 nV/rtHz at ss_hot on the schematic of 1d3968c, against 15 nV/rtHz. The noise bench's own split at ss_hot gave 8.55 nV/rtHz from the six feedback resistors, so the OTA's share referred to the input was sqrt(15.45^2 - 8.55^2) = 12.9 nV/rtHz. The feedback resistors are fixed by the gain and the 1 kOhm input, so the OTA's share had to fall: the pair's channel noise against its gm, with the loads' noise divided by the same gm. With the currents fixed by the power and slew budgets, the pair was made wider, deeper into weak inversion.
 
 Each attempt changed only the width and finger count of the two pair devices (8 um fingers, L 1 um) in a copy of the project, and ran `signoff sim signoff/hatba.toml BENCH --corner CORNER` on the schematic with its estimated wire loads. No copy is kept.

@@ -1,5 +1,7 @@
 # Input offset from mismatch
 
+This record is history: it was made on the schematic of revision a059635 and was not made again. The offset row of `signoff run` now gives the extracted figure at every sign-off.
+
 HATBA has no trim, so its input offset is set by device mismatch. The transistor share comes from the MOSFETs of the OTA, the DDA and the bias block. The six feedback resistors add their own share because they carry the 0.2 V between the mixer's common mode and the output common mode, so a resistor mismatch unbalances the currents into vxp and vxn. The offset bench (benches/offset.sp) ties both mixer inputs to 0.9 V, finds the operating point, and divides the differential output by the gain of two.
 
 Every figure below comes from the schematic of commit a059635 with its estimated wire loads. No layout is extracted yet, and no figure here comes from the behavioural model.
