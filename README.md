@@ -88,7 +88,9 @@ The model bench lists the schematic leaf blocks beside the extracted core, becau
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
-`make crossings` runs the shorter benches, now with the im3 and operating-point benches, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted IP of revision 994bb28, with every bench at its defaults (lp low). Two rows are missed there, which signoff/pending lists with their figures: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts) and HD3 at fs_cold, -48.8 dBc against -50 dBc (it was -51.1 dBc before the linearity work), where the driver sits 7 mV into triode at the 0.9 V peak; runs/hd3_fs_cold.md records the cause and the attempts, of which the one taken to the extracted core (wider followers) failed the model settling row and was reverted. The worst HD3 of the other crossings is -55.2 dBc (ss_cold_low_passives), and IM3 is -46.2 to -53.2 dBc over the six crossings. The headroom row is met at every crossing, 61.7 mV at least.
+The output stage is damped. The second stage's output o2 rang near 200 MHz, which left 7.9 dB of differential gain margin at ss_cold and a closed loop there that fell to about 1.3 dB near 90 MHz and climbed back 2.2 dB near 180 MHz. The resonance bench (`make resonance`, runs/resonance.md) traced it to the Miller branch, whose Rz makes o2 inductive above the pole split, to the followers' negative input conductance of -0.63 to -0.71 mS where o2 rings on its own, which the branch's Q formula accounts for within 20% with the loop opened, and to the main loop, whose phase crossing sits at the ring and multiplies that Q by 1.5 to 1.9. A series 2 kOhm and 0.25 pF across o2p and o2n now damps the ring, and a 0.5 pF capacitor across each 2 kOhm feedback resistor cancels the divider pole at the OTA's inputs, which gives back the phase that the damper takes, in both modes and without moving the crossover, so IM3 stays where it was. The followers are W 1200 (they were W 1000) for the driver's headroom at the 0.9 V peak. runs/resonance.md records the levers tried, among them shorter followers, which cost HD3 (doc/notes/short_follower_hd3.rst), and a heavier damper, which took the phase margin with lp high (doc/notes/damper_lp_margin.rst). On the extracted IP (`make signoff` on revision 5321a3d) the least differential gain margin is 10.2 dB at ss_cold, the least common-mode one 13.5 dB at ff_hot with lp high, and the largest climb 0.46 dB at ff_hot with lp high. Against the aims that a later gain of 1 would need, 13.5 dB and 64 deg at ff_hot in both modes, the stage gives 12.9 dB and 67.3 deg with lp low and 13.2 dB and 58.8 deg with lp high.
+
+`make crossings` runs the shorter benches, now with the im3, operating-point and the new margin rows, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted IP of revision 159a747, the final damped stage, with every bench at its defaults (lp low). One row is missed there, which signoff/pending lists with its figure: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts). HD3 at fs_cold is -50.4 dBc, which meets the specification's -50 dBc (it was -48.8 dBc before the damped stage; runs/hd3_fs_cold.md has the earlier attempts) but misses the aim of -53 dBc. The worst HD3 of the other crossings is -56.7 dBc (ss_cold_low_passives), IM3 is -47.2 to -52.9 dBc, the least differential gain margin 10.4 dB (ss_high_supply_cold) and the largest closed-loop rise with lp high 0.43 dB (ff_low_supply_hot). The headroom row is met at every crossing, 61.7 mV at least.
 
 `make compression` and `make cm-range` characterise the extracted core at ss_cold and ff_hot. The first steps the mixer's 1 MHz amplitude and finds the output level at which the gain has fallen 1 dB, and the second sweeps the mixer's common mode at 0.8 Vppd out and finds where the gain leaves 1.98 to 2.02. Each interpolates between its steps, and its record gives the steps on either side.
 
