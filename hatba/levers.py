@@ -72,13 +72,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hatba.levers")
     parser.add_argument("--benches", default=os.environ.get("LEVER_BENCHES", "loop,ac"))
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"levers: error: {error.args[0]} is not set; run through signoff sim", file=sys.stderr)
+    inputs = resonance.signoff_inputs("levers")
+    if inputs is None:
         return 1
+    folder, header, text = inputs
     elements = [line.strip() for line in os.environ.get("LEVER_ELEMENTS", "").split(";") if line.strip()]
     gate = os.environ.get("LEVER_GATE_OHM")
     lp = os.environ.get("SIGNOFF_LP", "0")

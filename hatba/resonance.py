@@ -306,17 +306,22 @@ def run(folder, header, netlist_text, form):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hatba.resonance")
-    parser.add_argument("--c1-pf", type=float, help="halve this o1 capacitance in the c1_half case (pF)")
-    args = parser.parse_args(argv)
+def signoff_inputs(program):
+    # the run folder, the header and the netlist that signoff gives a command bench
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     except KeyError as error:
-        print(f"resonance: error: {error.args[0]} is not set; run through signoff sim", file=sys.stderr)
+        print(f"{program}: error: {error.args[0]} is not set; run through signoff sim", file=sys.stderr)
+        return None
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m hatba.resonance").parse_args(argv)
+    inputs = signoff_inputs("resonance")
+    if inputs is None:
         return 1
+    folder, header, netlist_text = inputs
     try:
         lines = _logical(netlist_text.splitlines())
         start, end = _core_span(lines)
