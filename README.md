@@ -22,73 +22,79 @@ Loop gain is measured inside the closed loop with Tian probes placed where the s
 
 ## Results
 
-The figures below come from the sign-off run inside `.ci/run` on a clean clone of revision 6b6acd5 (`make signoff`, which draws both cells, builds the LEF and runs `signoff run` on both configurations), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on the whole IP, hatba, as drawn and extracted flat by `signoff` with its capacitance (`parasitics = "c"`), inside the test surroundings; the loop, ac and model benches place hatba_core with the straps as wires, on the core's own extraction, because they reach nodes inside it. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
+The figures below come from the sign-off run inside `.ci/run` on a clean clone of revision 7a9c302 (`make signoff`, which draws both cells, builds the LEF and runs `signoff run` on both configurations), whose verdicts were SIGNOFF PASS for hatba and for hatba_core. Every row marked extracted runs on the whole IP, hatba, as drawn and extracted flat by `signoff` with its capacitance (`parasitics = "c"`), inside the test surroundings; the loop, ac and model benches place hatba_core with the straps as wires, on the core's own extraction, because they reach nodes inside it. The specification asks for the DC gain on the schematic, but the ac bench reads it on the extracted core, whose extra capacitance does not move it at 1 kHz. The layout rows come from `signoff run signoff/hatba_core.toml` in the same run.
 
 | Row | Limit | Worst | Corner | Range over corners | Source |
 |---|---|---|---|---|---|
-| Differential loop phase margin | 50 deg or more | 63.8 deg | ff_hot | 63.8 to 85.7 | extracted |
-| Common-mode loop phase margin | 45 deg or more | 59.2 deg | ff_hot | 59.2 to 82.0 | extracted |
-| Closed-loop -3 dB bandwidth | 25 MHz or more | 51.4 MHz | ss_hot | 51.4 to 176.8 | extracted |
-| 0.1% settling of a 0.8 V step | 60 ns or less | 32.5 ns | ss_hot | 13.9 to 32.5 | extracted |
+| Differential loop phase margin | 50 deg or more | 67.4 deg | ff_hot | 67.4 to 94.3 | extracted |
+| Common-mode loop phase margin | 45 deg or more | 56.5 deg | ff_hot | 56.5 to 78.5 | extracted |
+| Closed-loop -3 dB bandwidth | 25 MHz or more | 32.9 MHz | ss_hot | 32.9 to 75.7 | extracted |
+| 0.1% settling of a 0.8 V step | 60 ns or less | 38.1 ns | ss_hot | 16.9 to 38.1 | extracted |
 | Open-loop DC gain | 60 dB or more | 64.1 dB | ff_hot | 64.1 to 67.0 | extracted |
-| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -54.3 dBc | ss_cold | -56.7 to -54.3 | extracted |
+| HD3 at 0.8 Vppd and 5 MHz | -50 dBc or less | -56.0 dBc | ss_cold | -58.6 to -56.0 | extracted |
 | Supply power | 4.7 mW or less | 3.71 mW | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd, typical | 1.98 to 2.02 | 1.997 | tt | | extracted |
 | Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | 1.995 to 1.997 | extracted |
-| Start-up time | 1000 ns or less | 495 ns | ss_cold | 388 to 495 | extracted |
+| Start-up time | 1000 ns or less | 498 ns | ss_cold | 386 to 498 | extracted |
 | Input noise at 1 MHz (stretch) | 15 nV/rtHz or less | 14.2 nV/rtHz | ss_hot | 9.72 to 14.2 | extracted, .noise estimate |
-| Input offset sigma (stretch) | 3 mV or less | 1.46 mV | tt, 30 samples | | extracted |
-| Model settling agreement | 15% or less | 11.7% | ff_hot | 0.66 to 11.7 | model against extracted |
-| Core area | | 26,284 um2 (174.4 by 150.7 um) | | | layout |
-| Whole IP area, hatba | | 30,603 um2 (200.4 by 152.7 um) | | | layout |
+| Input offset sigma (stretch) | 3 mV or less | 1.48 mV | tt, 30 samples | | extracted |
+| Model settling agreement | 15% or less | 11.4% | ff_hot | 2.2 to 11.4 | model against extracted |
+| Core area | | 29,911 um2 (174.4 by 171.5 um) | | | layout |
+| Whole IP area, hatba | | 34,771 um2 (200.4 by 173.5 um) | | | layout |
 | DRC of hatba_core and hatba, Magic's full rules and the kit's KLayout deck | no error | clean | | | layout |
 | LVS against cells/hatba_core.spice and cells/hatba.spice | match | matched | | | layout |
 | LEF abstract lef/hatba.lef against the drawn hatba, and equal to the one just built | pass | pass | | | layout |
-| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 63.8 deg | ff_hot | 63.8 to 85.7 | extracted |
+| Differential phase margin of hatba_core on its own configuration | 50 deg or more | 67.4 deg | ff_hot | 67.4 to 94.3 | extracted |
 
-Eleven rows of the project's own hold the cases that were found on the plan, the linearity near the band edge and the figures of an ADC driver:
+Fourteen rows of the project's own hold the cases that were found on the plan, the linearity near the band edge, the figures of an ADC driver and the damping of the output stage:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| IM3 of two tones at 18.6 and 19.8 MHz, 0.2 V peak each at the output | -45 dBc or less | -47.8 dBc | ss_hot | extracted |
+| IM3 of two tones at 18.6 and 19.8 MHz, 0.2 V peak each at the output | -45 dBc or less | -47.9 dBc | ss_hot | extracted |
 | Least vds - vdsat of every biased device | 50 mV or more | 63.6 mV | ss_cold | schematic leaves |
 | Least vds - vdsat in the CMFB amplifier at full swing | 50 mV or more | 83.4 mV | ss_cold | DC sweep of the schematic blocks |
 | Settled output distance from vocm after start-up | 20 mV or less | 16.0 mV | ss_cold | extracted |
-| Supply current with en low | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
-| Differential phase margin predicted by the model | 50 deg or more | 61.6 deg | ff_hot | model |
-| vdd to output common mode at 1 MHz | -20 dB or less | -23.0 dB | ss_hot | extracted |
-| vdd to differential output at 1 MHz, 30 mismatch samples | -50 dB or less | -59.8 dB | tt, worst sample | extracted |
-| Mixer common mode to differential output at 1 MHz, 30 mismatch samples | -30 dB or less | -35.9 dB | tt, worst sample | extracted |
-| Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 55.5 V/us | ss_cold | extracted |
-| Recovery to 0.1% from twice full scale | 100 ns or less | 83.1 ns | ss_cold | extracted |
+| Supply current with en low | 1.2 uA or less | 0.0019 uA | ff_hot | extracted |
+| Differential phase margin predicted by the model | 50 deg or more | 62.7 deg | ff_hot | model |
+| vdd to output common mode at 1 MHz | -20 dB or less | -23.1 dB | ss_hot | extracted |
+| vdd to differential output at 1 MHz, 30 mismatch samples | -50 dB or less | -61.9 dB | tt, worst sample | extracted |
+| Mixer common mode to differential output at 1 MHz, 30 mismatch samples | -30 dB or less | -38.0 dB | tt, worst sample | extracted |
+| Slew rate, 10% to 90% of a step twice full scale | 45 V/us or more | 54.5 V/us | ss_cold | extracted |
+| Recovery to 0.1% from twice full scale | 100 ns or less | 79.6 ns | ss_cold | extracted |
+| Differential loop gain margin | 10 dB or more | 10.6 dB | ss_cold | extracted |
+| Common-mode loop gain margin | 10 dB or more | 15.6 dB | ff_hot | extracted |
+| Climb of the closed-loop response above its running minimum, up to 1 GHz | 0.5 dB or less | 0.00 dB | every corner | extracted |
 
-The low-power mode (lp high) has rows of its own, which hold the specification's rows at half the frequency. Its figures come from the same sign-off run of revision 6b6acd5, on the whole IP's extraction, with lp set by each row (`signoff run` on revision d324493 gave the same figures):
+The low-power mode (lp high) has rows of its own, which hold the specification's rows at half the frequency. Its figures come from the same sign-off run of revision 7a9c302, on the whole IP's extraction, with lp set by each row:
 
 | Row, lp high | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Differential loop phase margin | 50 deg or more | 58.5 deg | ff_hot | extracted |
-| Common-mode loop phase margin | 45 deg or more | 52.1 deg | ff_hot | extracted |
-| Closed-loop -3 dB bandwidth | 12.5 MHz or more | 41.3 MHz | ss_cold | extracted |
-| 0.1% settling of a 0.8 V step | 120 ns or less | 55.4 ns | ff_hot | extracted |
-| HD3 at 0.8 Vppd and 2.5 MHz (ss_cold, ss_hot, ff_hot) | -50 dBc or less | -54.7 dBc | ff_hot | extracted |
+| Differential loop phase margin | 50 deg or more | 58.7 deg | ff_hot | extracted |
+| Common-mode loop phase margin | 45 deg or more | 49.7 deg | ff_hot | extracted |
+| Closed-loop -3 dB bandwidth | 12.5 MHz or more | 31.5 MHz | ss_cold | extracted |
+| 0.1% settling of a 0.8 V step | 120 ns or less | 59.9 ns | ff_hot | extracted |
+| HD3 at 0.8 Vppd and 2.5 MHz (ss_cold, ss_hot, ff_hot) | -50 dBc or less | -54.6 dBc | ff_hot | extracted |
 | Gain at 1 MHz, 0.8 Vppd | 1.98 to 2.02 | 1.995 | ss_cold | extracted |
-| Start-up time | 2000 ns or less | 439 ns | ss_cold | extracted |
+| Start-up time | 2000 ns or less | 444 ns | ss_cold | extracted |
 | Settled output distance from vocm after start-up | 20 mV or less | 6.6 mV | ss_cold | extracted |
 | Supply power against the full mode's | 55% or less | 48.4% | ss_hot | extracted |
-| Recovery of each output after an lp edge, enabled | 1000 ns or less | 152 ns | ss_cold | extracted |
-| Supply current with en low, both modes | 1.2 uA or less | 0.0018 uA | ff_hot | extracted |
+| Recovery of each output after an lp edge, enabled | 1000 ns or less | 151 ns | ss_cold | extracted |
+| Supply current with en low, both modes | 1.2 uA or less | 0.0019 uA | ff_hot | extracted |
+| Differential loop gain margin | 10 dB or more | 12.8 dB | ff_hot | extracted |
+| Common-mode loop gain margin | 10 dB or more | 12.6 dB | ff_hot | extracted |
+| Climb of the closed-loop response above its running minimum, up to 1 GHz | 0.5 dB or less | 0.39 dB | ff_hot | extracted |
 
 The planted fault of the mode (the second ibias diode wired past its switches, so that it halves the currents in the full mode too) is caught by the power ratio.
 
-IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.8 to -57.5 dBc over the corners, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA. The sweeps that CI does not run give an output swing at 1 dB of compression of 2.16 Vppd at ss_cold and 3.03 Vppd at ff_hot, and a mixer common-mode range for a gain within 1% of two from 0.818 V (ss_cold) and 0.647 V (ff_hot) up to at least 1.4 V (runs/compression.md and runs/cm_range.md, extracted). Over 30 mismatch samples at tt (`make rejection`, runs/rejection.md) the worst rejection from vdd to the differential output is -61.5 dB at 1 MHz and from the mixer common mode -38.9 dB.
+IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.9 to -57.0 dBc over the corners on the damped stage, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA. The sweeps that CI does not run give, on the final damped stage, an output swing at 1 dB of compression of 2.18 Vppd at ss_cold and 3.05 Vppd at ff_hot, and a mixer common-mode range for a gain within 1% of two from 0.826 V (ss_cold) and 0.647 V (ff_hot) up to at least 1.4 V (runs/compression.md and runs/cm_range.md, extracted). Over 30 mismatch samples at tt (`make rejection`, runs/rejection.md, on the final cells) the worst rejection from vdd to the differential output is -60.8 dB at 1 MHz and from the mixer common mode -39.5 dB.
 
 The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
 
-The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` records the model beside the transistors at every corner in runs/model.md, with its IM3 at the im3 bench's two tones, and its 20 MHz multitone record (`make sndr`, ss_hot) is in runs/sndr.md; both name their revision and figures.
+The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` records the model beside the transistors at every corner in runs/model.md, with its IM3 at the im3 bench's two tones and its settling agreement at fit spans of 3, 4, 5 and 6 crossovers, and its 20 MHz multitone record (`make sndr`, ss_hot, 58.5 dB) is in runs/sndr.md; both name their revision and figures. On the damped stage the model's A(s) is the specification's two poles and a zero at every corner in the full mode, its divider carries Cf's zero, and its settling agrees with the transistors' within 2.2 to 11.7% at every span (runs/model.md on revision 21271d9). With lp high it misses 15% at every corner but ss_cold (up to 35.3% at ff_cold at five crossovers); no row holds the model in that mode yet.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
-The output stage is damped. The second stage's output o2 rang near 200 MHz, which left 7.9 dB of differential gain margin at ss_cold and a closed loop there that fell to about 1.3 dB near 90 MHz and climbed back 2.2 dB near 180 MHz. The resonance bench (`make resonance`, runs/resonance.md) traced it to the Miller branch, whose Rz makes o2 inductive above the pole split, to the followers' negative input conductance of -0.63 to -0.71 mS where o2 rings on its own, which the branch's Q formula accounts for within 20% with the loop opened, and to the main loop, whose phase crossing sits at the ring and multiplies that Q by 1.5 to 1.9. A series 2 kOhm and 0.25 pF across o2p and o2n now damps the ring, and a 0.5 pF capacitor across each 2 kOhm feedback resistor cancels the divider pole at the OTA's inputs, which gives back the phase that the damper takes, in both modes and without moving the crossover, so IM3 stays where it was. The followers are W 1200 (they were W 1000) for the driver's headroom at the 0.9 V peak. runs/resonance.md records the levers tried, among them shorter followers, which cost HD3 (doc/notes/short_follower_hd3.rst), and a heavier damper, which took the phase margin with lp high (doc/notes/damper_lp_margin.rst). On the extracted IP (`make signoff` on revision 5321a3d) the least differential gain margin is 10.2 dB at ss_cold, the least common-mode one 13.5 dB at ff_hot with lp high, and the largest climb 0.46 dB at ff_hot with lp high. Against the aims that a later gain of 1 would need, 13.5 dB and 64 deg at ff_hot in both modes, the stage gives 12.9 dB and 67.3 deg with lp low and 13.2 dB and 58.8 deg with lp high.
+The output stage is damped. The second stage's output o2 rang near 200 MHz, which left 7.9 dB of differential gain margin at ss_cold and a closed loop there that fell to about 1.3 dB near 90 MHz and climbed back 2.2 dB near 180 MHz. The resonance bench (`make resonance`, runs/resonance.md) traced it to the Miller branch, whose Rz makes o2 inductive above the pole split, to the followers' negative input conductance of -0.63 to -0.71 mS where o2 rings on its own, with which the branch's Q formula accounts for the open-loop Q within 20%, and to the main loop, whose phase crossing sits at the ring and multiplies that Q by 1.5 to 1.9. A series 2 kOhm, 0.25 pF and 2 kOhm across o2p and o2n now damps the ring, Rz is about 610 Ohm (1.8/gm2, it was 770 Ohm), and a 0.8 pF capacitor across each 2 kOhm feedback resistor cancels the divider pole at the OTA's inputs, which gives back the phase that the damper and the lower Rz take, in both modes and without moving the crossover, so IM3 stays where it was. The followers are W 1200 (they were W 1000) for the driver's headroom at the 0.9 V peak. runs/resonance.md records the levers tried and both attempts; shorter followers cost HD3 (doc/notes/short_follower_hd3.rst), and a heavier damper took the phase margin with lp high (doc/notes/damper_lp_margin.rst). On the extracted IP (the sign-off run of revision 7a9c302) the least differential gain margin is 10.6 dB at ss_cold, the least common-mode one 12.6 dB at ff_hot with lp high, and the largest climb 0.39 dB at ff_hot with lp high, where it is ordinary peaking above the level at 1 kHz. Against the aims that a later gain of 1 would need, 13.5 dB and 64 deg at ff_hot in both modes, the stage gives 12.8 dB and 67.4 deg with lp low and 12.8 dB and 58.7 deg with lp high. The lef/hatba.lef pins now carry their direction and use (INPUT or OUTPUT with USE ANALOG, vdd and vss INOUT with USE POWER and GROUND), and outp and outn sit side by side on the right edge.
 
 `make crossings` runs the shorter benches, now with the im3, operating-point and the new margin rows, at the crossings of the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, the slow and fast corners with the other passives, sf and fs at 1.62 V and -40 C) and records them in runs/crossings.md, on the extracted IP of revision 159a747, the final damped stage, with every bench at its defaults (lp low). One row is missed there, which signoff/pending lists with its figure: the CMFB amplifier's headroom at sf_cold with the outputs at 0.9 V (-35.6 mV; doc/notes/dda_headroom_sf_cold.rst gives the cause and the attempts). HD3 at fs_cold is -50.4 dBc, which meets the specification's -50 dBc (it was -48.8 dBc before the damped stage; runs/hd3_fs_cold.md has the earlier attempts) but misses the aim of -53 dBc. The worst HD3 of the other crossings is -56.7 dBc (ss_cold_low_passives), IM3 is -47.2 to -52.9 dBc, the least differential gain margin 10.4 dB (ss_high_supply_cold) and the largest closed-loop rise with lp high 0.43 dB (ff_low_supply_hot). The headroom row is met at every crossing, 61.7 mV at least.
 
@@ -96,13 +102,13 @@ The output stage is damped. The second stage's output o2 rang near 200 MHz, whic
 
 | Figure | ss_cold | ff_hot | Record |
 |---|---|---|---|
-| Output swing at 1 dB compression, 1 MHz | 2.155 Vppd | 3.029 Vppd | runs/compression.md |
-| Lowest mixer common mode with the gain within 1% of two | 0.817 V | 0.647 V | runs/cm_range.md |
+| Output swing at 1 dB compression, 1 MHz | 2.177 Vppd | 3.050 Vppd | runs/compression.md |
+| Lowest mixer common mode with the gain within 1% of two | 0.826 V | 0.647 V | runs/cm_range.md |
 | Highest mixer common mode with the gain within 1% of two | 1.4 V or more | 1.4 V or more | runs/cm_range.md |
 
 At ss_cold the specification's 0.9 V mixer common mode is only 83 mV above the lower edge. At a 0.8 V mixer common mode the outputs already sit at 0.29 V common mode, and from 0.75 V down both outputs are held near vss and the gain collapses. The sweep ends at 1.4 V, where the gain was still inside the band at both corners.
 
-The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner, against the check's 1 dB (`make agreement` after the same sign-off run).
+The loop bench's T at 1 kHz agrees with A times beta from the ac bench within 0.27 dB at every corner with lp low and 0.49 dB with lp high, against the check's 1 dB (`make agreement` after the same sign-off run).
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistance and capacitance) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low resistance and capacitance). signoff/pending lists every figure and part that is not met or not built yet, and CI prints it.
 

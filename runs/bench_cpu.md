@@ -42,3 +42,5 @@ The benches that changed with the damped stage were timed alone with `/usr/bin/t
 | resonance, not in CI | ss_cold | 1 | 50.8 | 51 | |
 
 The loop and ac benches take longer partly because the extracted netlist grew (wider followers, the damper and Cf) and partly because of their post scripts. The start-up bench, four copies of the whole IP for 3 us, is the longest run in CI; it was timed on the earlier design as well to separate the design's share (16%) from the machine's.
+
+With the damped stage and its rows (the gain margins and the closed-loop rise in both modes, the model's fits at four spans), `.ci/run` on a clean clone of revision 7a9c302 with an empty HOME and the shared folder beside it took 1789 s of wall time on the 8-core machine, just inside the 30-minute aim: the unit tests 260 s, the spec check of signoff/hatba.toml 1177 s and its four faults 297 s, and signoff/hatba_core.toml about a minute. The start-up bench's ten runs weigh most. Another shorter bench or a start-up bench of fewer copies is the next place to save time, because the next landing that adds rows will pass 30 minutes.

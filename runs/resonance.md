@@ -111,6 +111,27 @@ The lever left was Rz itself, which the cause runs name as the strongest element
 
 Rz scaled by 0.75 with 0.3 pF more Cf gave the best pair of margins. At the CI corners it gave 10.76 dB of gain margin at ss_cold (lowest of both modes), 0.35 dB of rise at ff_hot with lp high (largest), a common-mode phase margin of 49.8 deg at ff_hot with lp high, HD3 at ss_cold -56.0 dBc, IM3 at ss_hot -47.9 dBc and settling at ss_hot 37.4 ns. The Rz units went from l 5.5 to 4.1 um (about 610 Ohm at tt, 1.8/gm2) and Cf to 25.5 by 15.5 um (about 0.8 pF), which the layout placed in the same outline.
 
+## The final design on sign-off
+
+`.ci/run` on a clean clone of revision 7a9c302 (the final cells, with an empty HOME) gave SIGNOFF PASS for hatba and hatba_core. Its loop and ac benches, on the extracted core:
+
+| Corner | lp | dm GM (dB) | cm GM (dB) | dm PM (deg) | cm PM (deg) | rise (dB) | bandwidth (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | low | 12.51 | 19.19 | 80.1 | 67.1 | 0.00 | 47.1 |
+| tt | high | 15.16 | 15.90 | 68.5 | 59.7 | 0.00 | 47.6 |
+| ss_cold | low | 10.58 | 22.24 | 94.3 | 78.5 | 0.00 | 33.8 |
+| ss_cold | high | 16.61 | 20.64 | 80.4 | 71.0 | 0.00 | 31.5 |
+| ss_hot | low | 12.23 | 20.42 | 85.9 | 72.4 | 0.00 | 32.9 |
+| ss_hot | high | 16.07 | 17.45 | 73.3 | 64.2 | 0.00 | 32.5 |
+| ff_cold | low | 12.51 | 17.87 | 74.4 | 62.0 | 0.00 | 72.0 |
+| ff_cold | high | 14.32 | 14.72 | 64.5 | 55.7 | 0.00 | 67.8 |
+| ff_hot | low | 12.80 | 15.56 | 67.4 | 56.5 | 0.00 | 75.7 |
+| ff_hot | high | 12.83 | 12.58 | 58.7 | 49.7 | 0.39 | 58.8 |
+
+In the same run: HD3 at ss_cold -56.0 dBc (-54.3 before the damped stage), IM3 at ss_hot -47.9 dBc (-47.8), settling at ss_hot 38.1 ns (32.5 ns; limit 60 ns) and 59.9 ns at ff_hot with lp high (limit 120 ns), bandwidth at ss_hot 32.9 MHz (51.4 MHz; limit 25 MHz), power at tt 3.70 mW, the stretch noise row 14.2 nV/rtHz at ss_hot, the core 0.0299 mm2, and every planted fault caught. The crossings (`make crossings` on revision 159a747, runs/crossings.md) give 10.4 dB of differential gain margin at ss_high_supply_cold, 0.43 dB of rise with lp high at ff_low_supply_hot and HD3 at fs_cold of -50.4 dBc.
+
+Against the aims that a later gain of 1 would need (finding 36 of the design review): at ff_hot the differential gain margin is 12.8 dB in both modes, short of 13.5 dB, and the phase margin is 67.4 deg with lp low but 58.7 deg with lp high, short of 64 deg. HD3 at fs_cold meets -50 dBc but misses the aim of -53 dBc. The survey shows why more is hard to reach with these levers: the gain margin at ss_cold and the phase with lp high at ff_hot pull against each other through the damper, Rz and Cf, and the crossover cannot fall because IM3 at ss_hot has only 2.9 dB to spare. Gain 1 is not built; with these margins it would need the third Cc unit that the plan names as the fallback.
+
 ## The ring on the final design
 
 `make resonance` on revision 64744ac (the final cells; the ff_cold run on the extraction was made again on fd648bd, whose resonance bench reports "no ring" where the impedance only falls above 20 MHz rather than fitting noise) gives, with the damper's and Cf's loads now part of the node:
