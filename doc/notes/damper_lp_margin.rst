@@ -11,4 +11,4 @@ The damper's capacitor loads o2 near the crossover, which lowers the o2 pole. Wi
 
 Fix
 ---
-Cf across each Rf cancels the divider pole at vx and lends phase at the crossover in both modes without moving it, so IM3 stays where it was. With Cf of 0.5 pF the damper is lighter (2 x 2k and 0.25 pF across o2, 0.5 pF and 2k to a virtual ground on each side), and every row is met in both modes.
+Cf across each Rf cancels the divider pole at vx and lends phase at the crossover in both modes without moving it, so IM3 stays where it was. With Cf of 0.5 pF the damper could be lighter (2 x 2k and 0.25 pF across o2, 0.5 pF and 2k to a virtual ground on each side), and every row was met in both modes, if thinly. The second attempt lowered Rz to about 610 Ohm and raised Cf to 0.8 pF with the same damper, which left 10.6 dB of gain margin at ss_cold and 0.39 dB of peaking with lp high at ff_hot (runs/resonance.md).
