@@ -200,7 +200,8 @@ class Amplifier:
         return self.stage.hd3_open(amplitude) * referred / abs(1 + self.loop_gain(third))
 
     def transient(self, vin, t_end, t_eval):
-        # States: vx (behind the feedback pole, led by Cf's share of the output's slope), f (the second pole acting on the pair's drive),
+        # States: vx (behind the feedback pole, led by Cf's share of the output's slope),
+        # f (the second pole acting on the pair's drive),
         # g and h (the pole pair, after the zero) and x (the dominant pole, the output).
         # The pair saturates as a tanh whose largest rate of x is the slew rate. The second pole and the zero act ahead of the dominant
         # pole, because a slewing Miller stage ramps o2 itself and the second stage only

@@ -11,10 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from hatba import measure
+from hatba import measure, model_bench
 
-ROOT = Path(__file__).resolve().parent.parent
-SURROUNDINGS = ROOT / "benches" / "surroundings.spice"
 SIDES = (("p", "o1p", "o2p", "drvp"), ("n", "o1n", "o2n", "drvn"))
 # the o2 impedance is fitted over this span about its peak
 FIT_SPREAD = 3.0
@@ -147,11 +145,10 @@ def core_netlist(text, form, extra=(), rz_factor=1.0):
 # decks
 
 def deck(header, netlist, title, held_node=None):
-    lines = [f"* {title}", ".param lp=0", f".include {header}", f".include {netlist}", f".include {SURROUNDINGS}",
-             "vsupply vdd 0 {vdd}", "ven ensrc 0 {vdd}", "vlp lp 0 {lp*vdd}",
-             "vmixp mixp 0 0.9", "vmixn mixn 0 0.9",
-             "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
-             "xdut inp inn outp outn outp outn vocm ibias en lp vdd 0 hatba_core"]
+    lines = model_bench.common_lines(header, netlist, title)
+    lines += ["vmixp mixp 0 0.9", "vmixn mixn 0 0.9",
+              "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
+              "xdut inp inn outp outn outp outn vocm ibias en lp vdd 0 hatba_core"]
     probes = ["v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
               "i(v.xdut.vfolp)", "i(v.xdut.vfoln)", "i(v.xdut.vrzp)", "i(v.xdut.vrzn)"]
     if held_node:
