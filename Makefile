@@ -7,7 +7,7 @@ B ?= function
 CONFIG = signoff/hatba.toml
 CORE_CONFIG = signoff/hatba_core.toml
 
-.PHONY: all setup tables size bench oppoint dda draw lef layout layout-png signoff test agreement model sndr rejection datasheet resonance crossings compression cm-range clean
+.PHONY: all setup tables size bench oppoint dda draw lef layout layout-png signoff test agreement model sndr rejection datasheet resonance hd3-mechanism crossings compression cm-range clean
 
 all: signoff
 
@@ -90,6 +90,10 @@ resonance: draw
 	  signoff sim $(CONFIG) resonance --corner $$corner --schematic --out build/resonance/$${corner}_schematic || exit 1; \
 	done
 
+# each part of the core made ideal in turn under the hd3 and im3 benches, recorded in runs/
+hd3-mechanism:
+	$(PYTHON) -m hatba.mechanism_record
+
 # shortest benches at the crossings of the ranges, recorded in runs/
 crossings: draw
 	$(PYTHON) -m hatba.crossings
@@ -106,11 +110,12 @@ cm-range: draw
 model: draw
 	$(PYTHON) -m hatba.model_record
 
-# 20 MHz multitone SNDR record of the model at one corner
+# 20 MHz multitone SNDR record of the model at one corner, with the same tones on the extracted whole IP
 SEED ?= 1
 SNDR_CORNER ?= ss_hot
-sndr:
-	$(PYTHON) -m hatba.sndr runs/model/$(SNDR_CORNER).json --seed $(SEED) --out runs/sndr.md --png doc/img/sndr.png
+sndr: draw
+	$(PYTHON) -m hatba.sndr runs/model/$(SNDR_CORNER).json --seed $(SEED) --out runs/sndr.md --png doc/img/sndr.png \
+	  --transistors build/sndr
 
 # supply and common-mode rejection over mismatch at tt, recorded in runs/
 REJECTION_SEED ?= 1

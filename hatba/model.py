@@ -29,12 +29,15 @@ class Ota:
     slew_v_per_s: float = math.inf  # differential output slew rate, tail current over Cc
     f0_hz: float = math.inf  # resonant pole pair above the crossover, inf for none
     q: float = 0.5  # and its quality factor
+    degeneration: float = 0.0  # share of the pair's 1/Gm held by its source resistors, 0 for a bare pair
 
     def __post_init__(self):
         for name in ("a0", "p1_hz", "p2_hz", "slew_v_per_s", "f0_hz", "q"):
             value = getattr(self, name)
             if not (value > 0):
                 raise ModelError(f"Ota.{name} must be positive, not {value!r}")
+        if not (self.degeneration < 1 and math.isfinite(self.degeneration)):
+            raise ModelError(f"Ota.degeneration must be below 1, not {self.degeneration!r}")
         if math.isnan(self.z_hz) or self.z_hz == 0:
             raise ModelError(f"Ota.z_hz must be a frequency or inf, not {self.z_hz!r}")
         if math.isfinite(self.z_hz) and not math.isfinite(self.p2_hz):
@@ -49,6 +52,29 @@ class Ota:
         third = 1 + s / (w0 * self.q) + (s / w0) ** 2 if math.isfinite(w0) else 1 + 0 * s
         return self.a0 * numerator / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz))
                                       * third)
+
+    @property
+    def v_limit(self):
+        # differential input at which the pair's whole tail current would flow at its small-signal Gm
+        return self.slew_v_per_s / (self.a0 * 2 * math.pi * self.p1_hz)
+
+    def pair(self, v):
+        # Degenerated differential pair, i/IT = tanh(w) with
+        #   v / vL = (1 - rho) w + rho tanh(w),
+        # the pair's own 2 n Vt atanh(i/IT) in series with the source resistors' R i, each given as
+        # its share of vL = IT/Gm. The current is returned as the input that would carry it at Gm.
+        limit = self.v_limit
+        if not math.isfinite(limit):
+            return v
+        rho, u = self.degeneration, v / limit
+        w = u
+        for _ in range(30):
+            t = math.tanh(w)
+            step = ((1 - rho) * w + rho * t - u) / ((1 - rho) + rho * (1 - t * t))
+            w -= step
+            if abs(step) < 1e-13 * (1 + abs(w)):
+                break
+        return limit * math.tanh(w)
 
 
 # feedback network seen from the OTA's inputs
@@ -121,24 +147,56 @@ class CommonModeLoop:
         return self.t0 / ((1 + s / (2 * math.pi * self.p1_hz)) * (1 + s / (2 * math.pi * self.p2_hz)))
 
 
-# static odd nonlinearity of the output stages, written as the o1 that an output needs
+# output stages' static curves, as the o1 and the o2 that an output needs
 
 @dataclass(frozen=True)
 class OutputStage:
-    c1: float  # V at o1 per V at drv
-    c3: float  # V at o1 per V^3 at drv
+    c1: float  # V at o1 per V at the output, the drivers' gate
+    c3: float  # V at o1 per V^3
+    d1: float  # V at o2 per V at the output, the followers' gate
+    d3: float  # V at o2 per V^3
+    miller_ratio: float  # C1 / Cc, o1's own capacitance against the Miller capacitor
 
     def __post_init__(self):
-        if not (math.isfinite(self.c1) and self.c1 != 0 and math.isfinite(self.c3)):
-            raise ModelError(f"OutputStage needs a finite, non-zero c1 and a finite c3, not {self.c1!r}, {self.c3!r}")
+        values = (self.c1, self.c3, self.d1, self.d3, self.miller_ratio)
+        if not (all(math.isfinite(value) for value in values) and self.c1 != 0 and self.miller_ratio >= 0):
+            raise ModelError(f"OutputStage needs finite values, a non-zero c1 and C1/Cc of 0 or more, not {values!r}")
+        if self.gain_term == 0:
+            raise ModelError("OutputStage's o2 and o1 terms cancel, so the stages have no gain")
 
     def needed(self, y):
-        # o1 over c1: F(y) = y + (c3/c1) y^3
+        # o1 over c1, the leak of the dominant pole: F(y) = y + (c3/c1) y^3
         return y + (self.c3 / self.c1) * y ** 3
 
+    @property
+    def gain_term(self):
+        # d1 - (1 + C1/Cc) c1, the linear part of the charge that o1 holds, per output volt
+        return self.d1 - (1 + self.miller_ratio) * self.c1
+
+    @property
+    def cubic(self):
+        # Above the dominant pole o1 is a capacitive divider of Cc against C1, so a gate error u
+        # that the drivers need moves o2 by (1 + C1/Cc) u. The followers add theirs at o2 directly.
+        # e(y) = ((1 + C1/Cc) c3 - d3) y^3 / (d1 - (1 + C1/Cc) c1)
+        return ((1 + self.miller_ratio) * self.c3 - self.d3) / self.gain_term
+
+    def error(self, y):
+        return self.cubic * y ** 3
+
+    def output(self, x):
+        # the output y that solves y - e(y) = x, for the charge x on o1 in output volts
+        k = self.cubic
+        y = x
+        for _ in range(30):
+            step = (y - k * y ** 3 - x) / (1 - 3 * k * y * y)
+            y -= step
+            if abs(step) < 1e-14 * (1 + abs(y)):
+                break
+        return y
+
     def hd3_open(self, amplitude):
-        # u = c1 y + c3 y^3 for y = Y cos(wt) puts c3 Y^3 / 4 at 3w against c1 Y
-        return abs(self.c3) * amplitude ** 2 / (4 * abs(self.c1))
+        # e(y) for y = Y cos(wt) puts cubic Y^3 / 4 at 3w against Y
+        return abs(self.cubic) * amplitude ** 2 / 4
 
 
 @dataclass(frozen=True)
@@ -190,43 +248,44 @@ class Amplifier:
         return self.feedback.alpha(freq) * a / (1 + self.feedback.beta(freq) * a)
 
     def hd3(self, amplitude, f0):
-        # The DC curve bends where the stage's gain falls, which the dominant pole hides
-        # above p1, so its harmonic is referred through A(3 f0)/A0 and then divided by the
-        # loop's |1 + T| at the third harmonic.
+        # the stages' error at the output, divided by the loop's |1 + T| at the third harmonic
         if self.stage is None:
             raise ModelError("HD3 needs the output stage's nonlinearity")
-        third = 3 * f0
-        referred = abs(self.ota.gain(third)) / self.ota.a0
-        return self.stage.hd3_open(amplitude) * referred / abs(1 + self.loop_gain(third))
+        return self.stage.hd3_open(amplitude) / abs(1 + self.loop_gain(3 * f0))
 
     def transient(self, vin, t_end, t_eval):
         # States: vx (behind the feedback pole, led by Cf's share of the output's slope),
-        # f (the second pole acting on the pair's drive),
-        # g and h (the pole pair, after the zero) and x (the dominant pole, the output).
-        # The pair saturates as a tanh whose largest rate of x is the slew rate. The second pole and the zero act ahead of the dominant
-        # pole, because a slewing Miller stage ramps o2 itself and the second stage only
-        # shapes how the pair's current changes. The output stages' DC curve takes the place
-        # of x in the dominant pole's leak, so it sets the DC gain and leaves the
+        # f (the second pole acting on the pair's drive), g and h (the pole pair, after the
+        # zero) and x (the dominant pole, the charge on o1 in output volts).
+        # The degenerated pair limits the rate of x at the slew rate. The second pole and the
+        # zero act ahead of the dominant pole, because a slewing Miller stage ramps o2 itself and
+        # the second stage only shapes how the pair's current changes. The output y is x plus
+        # the stages' error e(y), which the loop sees at once. The drivers' o1 curve takes the
+        # place of y in the dominant pole's leak, so it sets the DC gain and leaves the
         # gain-bandwidth product alone.
-        ota, fb = self.ota, self.feedback
+        ota, fb, stage = self.ota, self.feedback, self.stage
         w1 = 2 * math.pi * ota.p1_hz
         w2 = 2 * math.pi * ota.p2_hz
         w0 = 2 * math.pi * ota.f0_hz
         wb = 2 * math.pi * fb.pole_hz
         lead = wb / (2 * math.pi * fb.zero_hz) if math.isfinite(fb.zero_hz) else 0.0
         ratio = ota.p2_hz / ota.z_hz if math.isfinite(ota.z_hz) else 0.0
-        v_limit = ota.slew_v_per_s / (ota.a0 * w1)
 
-        def saturate(drive):
-            return v_limit * math.tanh(drive / v_limit) if math.isfinite(v_limit) else drive
+        def output(x):
+            return x if stage is None else stage.output(x)
 
-        def leak(x):
-            return x if self.stage is None else self.stage.needed(x)
+        def leak(y):
+            return y if stage is None else stage.needed(y)
+
+        def slope(y):
+            # dy/dx, from y - e(y) = x
+            return 1.0 if stage is None else 1 / (1 - 3 * stage.cubic * y * y)
 
         def derivative(t, state):
             vx, f, g, h, x = state
-            divided = fb.alpha0 * vin(t) - fb.beta0 * x
-            drive = saturate(vx if math.isfinite(wb) else divided)
+            y = output(x)
+            divided = fb.alpha0 * vin(t) - fb.beta0 * y
+            drive = ota.pair(vx if math.isfinite(wb) else divided)
             if math.isfinite(w2):
                 df = w2 * (drive - f)
                 shaped = ratio * drive + (1 - ratio) * f
@@ -236,18 +295,19 @@ class Amplifier:
                 dg, dh, shaped = h, w0 * w0 * (shaped - g) - w0 / ota.q * h, g
             else:
                 dg = dh = 0.0
-            dx = w1 * (ota.a0 * shaped - leak(x))
-            dvx = wb * (divided - vx) - lead * fb.beta0 * dx if math.isfinite(wb) else 0.0
+            dx = w1 * (ota.a0 * shaped - leak(y))
+            dvx = wb * (divided - vx) - lead * fb.beta0 * slope(y) * dx if math.isfinite(wb) else 0.0
             return [dvx, df, dg, dh, dx]
 
         # start from the settled state at t = 0
-        def residual(x):
-            return leak(x) - ota.a0 * saturate(fb.alpha0 * vin(0.0) - fb.beta0 * x)
+        def residual(y):
+            return leak(y) - ota.a0 * ota.pair(fb.alpha0 * vin(0.0) - fb.beta0 * y)
 
         reach = 4 * (abs(fb.alpha0 * vin(0.0)) / fb.beta0 + 1)
-        x_start = brentq(residual, -reach, reach, xtol=1e-14)
-        vx_start = fb.alpha0 * vin(0.0) - fb.beta0 * x_start
-        start = [vx_start, saturate(vx_start), saturate(vx_start), 0.0, x_start]
+        y_start = brentq(residual, -reach, reach, xtol=1e-14)
+        x_start = y_start - (0.0 if stage is None else stage.error(y_start))
+        vx_start = fb.alpha0 * vin(0.0) - fb.beta0 * y_start
+        start = [vx_start, ota.pair(vx_start), ota.pair(vx_start), 0.0, x_start]
 
         # LSODA takes the stiff poles far above the crossover in its stride, so the step
         # needs to follow only the gain-bandwidth product.
@@ -260,7 +320,7 @@ class Amplifier:
                                  rtol=1e-8, atol=1e-10, max_step=0.25 / (w1 * ota.a0))
         if not solution.success:
             raise ModelError(f"the transient did not integrate: {solution.message}")
-        return solution.t, solution.y[4]
+        return solution.t, np.array([output(x) for x in solution.y[4]])
 
 
 def crossover(freq, loop):

@@ -7,12 +7,13 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from hatba import measure
+from hatba import measure, resonance
 from hatba.model import (Amplifier, CommonModeLoop, Corner, Feedback, ModelError, Noise, Ota,
                          OutputStage, bandwidth, crossover, grid)
 
@@ -28,6 +29,18 @@ STEP_END = 420e-9
 STEP_WINDOW = STEP_TIMES[1] - STEP_TIMES[0]
 HD3_AMPLITUDE = 0.4
 HD3_FREQUENCY = 5e6
+# The transistors' own hd3 and im3 records: two periods of the sine ending at 0.6 us, and one
+# period of the tones' common frequency after 0.3 us, each from the operating point at a 0.5 ns
+# step. On the extracted core at ss_cold they gave the benches' figures within 0.05 dB.
+HD3_PERIODS = 2
+HD3_RECORD_END = 0.6e-6
+IM3_RECORD_START = 0.3e-6
+TRANSISTOR_STEP = 0.5e-9
+# the input pair's differential sweep, volts across its gates, and the span of its cubic fit
+PAIR_SWEEP = 0.6
+PAIR_REACH = 0.08
+# points of the Chebyshev-weighted fit of the stages' static curves
+STAGE_POINTS = 256
 # the im3 bench's two tones, each levelled to the peak at the output
 IM3_TONES = (18.6e6, 19.8e6)
 IM3_AMPLITUDE = 0.2
@@ -176,9 +189,11 @@ def static_deck(header, netlist, leaves):
         "vmixp mixp mid dc 0",
         "emixn mixn mid mixp mid -1",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)",
+        "save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vxp) v(xdut.vxn) "
+        "v(xdut.vcmfb)",
         "dc vmixp -0.15 0.15 0.0025",
-        "wrdata static.dat v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)",
+        "wrdata static.dat v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vxp) v(xdut.vxn) "
+        "v(xdut.vcmfb)",
         ".endc", ".end",
     ]
     return leaves + "\n" + "\n".join(lines) + "\n"
@@ -197,6 +212,63 @@ def noise_deck(header, netlist, leaves):
         ".endc", ".end",
     ]
     return leaves + "\n" + "\n".join(lines) + "\n"
+
+
+def pair_deck(header, netlist, bias):
+    # The input-pair block alone, its gates swept differentially about their common mode and
+    # its drains and CMFB gate held where the whole core puts them, so the drains' currents are
+    # the pair's own. The test surroundings feed its bias block from the bench's ibias mirror.
+    vx, o1, vcmfb = bias
+    lines = common_lines(header, netlist, "HATBA model bench, input pair of the schematic leaves")
+    lines += [
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        "vmixp mixp 0 0.9", "vmixn mixn 0 0.9",
+        "xenv mixp mixn ensrc inp inn outp outn vocm ibias en vdd 0 hatba_surroundings",
+        "rloadp outp 0 1k", "rloadn outn 0 1k",
+        "xbias ibias en lp enb vbn vbp vdd 0 hatba_bias",
+        "xpair vxp vxn o1p o1n vbn vbp vcmfb vdd 0 hatba_input_pair",
+        f"vo1p o1p 0 {o1:.6f}", f"vo1n o1n 0 {o1:.6f}", f"vcmfb vcmfb 0 {vcmfb:.6f}",
+        f"vcentre centre 0 {vx:.6f}", "vdiff vxp centre 0", "ehalf vxn centre vxp centre -1",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"dc vdiff {-PAIR_SWEEP / 2} {PAIR_SWEEP / 2} {PAIR_SWEEP / 400}",
+        "let current = i(vo1n) - i(vo1p)",
+        "wrdata pair.dat current",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def miller_deck(header, netlist_text, folder):
+    # The resonance bench's o1 run on the core as configured: o2 held at AC ground, a current
+    # into o1, and the Miller branch's o1 end on a net of its own, which gives Cc and C1 apart.
+    lines = resonance._logical(netlist_text.splitlines())
+    start, end = resonance._core_span(lines)
+    form = "extracted" if resonance._is_extracted(lines[start + 1:end]) else "schematic"
+    netlist = folder / "miller.spice"
+    netlist.write_text(resonance.core_netlist(netlist_text, form,
+                                              [*resonance.injection("o1"), *resonance.held("o2")]))
+    return resonance.deck(header, netlist.name, "HATBA model bench, o1 admittance with o2 held", held_node="o2")
+
+
+def transistor_deck(header, netlist, bench, lp):
+    # the hd3 or im3 bench on the configured core with its straps, with the shorter records
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if bench == "hd3":
+        end = HD3_RECORD_END
+        tran = "tran 0.25n 3u 0 0.25n"
+    else:
+        end = IM3_RECORD_START + 1 / math.gcd(*(round(tone) for tone in IM3_TONES))
+        tran = "tran 0.25n 2.2667u 0 0.25n"
+    edits = [(".include cells/hatba_core.spice", f".include {header}\n.include {netlist}"),
+             (".include cells/", f".include {ROOT}/cells/"),
+             (".include benches/", f".include {ROOT}/benches/"),
+             (".param lp=0", f".param lp={lp}"),
+             (tran, f"tran {TRANSISTOR_STEP:g} {end:.6g} 0 {TRANSISTOR_STEP:g}")]
+    for old, new in edits:
+        if old not in text:
+            raise BenchError(f"benches/{bench}.sp has no line '{old}'")
+        text = text.replace(old, new)
+    return text
 
 
 def simulate(folder, name, deck):
@@ -379,16 +451,53 @@ def fit_common_mode(freq, loop, f_max):
     return _fit(residual, start, bounds)
 
 
-def fit_stage(output, o1, reach=HD3_AMPLITUDE):
-    # o1 = c0 + c1 y + c2 y^2 + c3 y^3 over the full-scale swing, so that c3 stands for the
-    # whole curve at that swing
-    inside = np.abs(output) <= reach * 1.001
-    if np.count_nonzero(inside) < 10 or np.max(np.abs(output)) < reach:
+def fit_curve(output, node, amplitude=HD3_AMPLITUDE):
+    # k1 y + k3 y^3 fitted to the odd part of a node's static curve at y = Y cos(theta), with
+    # theta in even steps, so that k3 Y^3 / 4 is the curve's own third harmonic at full scale
+    output, node = np.asarray(output, dtype=float), np.asarray(node, dtype=float)
+    if output.shape != node.shape or output.size < 10 or not np.all(np.isfinite(output) & np.isfinite(node)):
+        raise BenchError("the static sweep is not a finite curve")
+    order = np.argsort(output)
+    y, v = output[order], node[order]
+    if y[0] > -amplitude or y[-1] < amplitude:
         raise BenchError("the static sweep does not cover the output swing")
-    y = output[inside]
-    terms = np.vstack([np.ones_like(y), y, y ** 2, y ** 3]).T
-    coefficients, *_ = np.linalg.lstsq(terms, o1[inside], rcond=None)
-    return float(coefficients[1]), float(coefficients[3])
+    theta = (np.arange(STAGE_POINTS) + 0.5) * math.pi / STAGE_POINTS
+    points = amplitude * np.cos(theta)
+    odd = (np.interp(points, y, v) - np.interp(-points, y, v)) / 2
+    terms = np.vstack([points, points ** 3]).T
+    (k1, k3), *_ = np.linalg.lstsq(terms, odd, rcond=None)
+    return float(k1), float(k3)
+
+
+def fit_pair(v, current, reach=PAIR_REACH):
+    # Gm and the cubic of the pair's differential current, i = Gm (v + k3 v^3 + k5 v^5), over
+    # the small-signal range that the loop's error at vx spans near the band edge
+    v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
+    if v.shape != current.shape or v.size < 20 or not np.all(np.isfinite(v) & np.isfinite(current)):
+        raise BenchError("the pair's sweep is not a finite curve")
+    inside = np.abs(v) <= reach
+    if np.count_nonzero(inside) < 10 or v.min() > -reach or v.max() < reach:
+        raise BenchError("the pair's sweep does not cover its small-signal range")
+    x = v[inside]
+    terms = np.vstack([np.ones_like(x), x, x ** 2, x ** 3, x ** 5]).T
+    (_, gm, _, cubic, _), *_ = np.linalg.lstsq(terms, current[inside], rcond=None)
+    if not gm > 0:
+        raise BenchError(f"the pair's transconductance {gm:.4g} S is not positive")
+    return float(gm), float(cubic / gm)
+
+
+def with_pair(amplifier, k3):
+    # the fitted amplifier with its pair's curve held to the measured cubic
+    ota = amplifier.ota
+    return replace(amplifier, ota=replace(ota, degeneration=degeneration(k3, ota.v_limit)))
+
+
+def degeneration(k3, v_limit):
+    # the degenerated pair's i/IT = u - (1 - rho) u^3 / 3 with u = v / vL, held to the measured cubic
+    rho = 1 + 3 * k3 * v_limit ** 2
+    if not rho < 1:
+        raise BenchError(f"the pair's cubic {k3:.4g} /V^2 does not compress")
+    return rho
 
 
 # measurements on the runs
@@ -479,13 +588,28 @@ def pair_share(vectors, row):
     return math.sqrt(sum(float(np.real(vectors[name][row])) ** 2 for name in own))
 
 
-def run(folder, header, netlist, temperature):
-    # run the four decks
+def levels(static):
+    # the pair's gate and drain levels and vcmfb where the static sweep crosses zero input
+    middle = int(np.argmin(np.abs(static["v(outp)"].real - static["v(outn)"].real)))
+    return tuple(float(value) for value in (
+        (static["v(xdut.vxp)"][middle].real + static["v(xdut.vxn)"][middle].real) / 2,
+        (static["v(xdut.o1p)"][middle].real + static["v(xdut.o1n)"][middle].real) / 2,
+        static["v(xdut.vcmfb)"][middle].real))
+
+
+def run(folder, header, netlist, temperature, lp="0"):
+    # run the decks: the core's loop and step, the leaves' curves and noise, the pair, o1's
+    # capacitances, and the transistors' distortion
     leaves = leaf_core()
     simulate(folder, "loop", loop_deck(header, netlist))
     simulate(folder, "step", step_deck(header, netlist))
     simulate(folder, "static", static_deck(header, netlist, leaves))
     simulate(folder, "noise", noise_deck(header, netlist, leaves))
+    simulate(folder, "pair", pair_deck(header, netlist, levels(measure.read_wrdata(folder / "static.dat"))))
+    simulate(folder, "miller", miller_deck(header, Path(netlist).read_text(), folder))
+    (folder / "ac.dat").replace(folder / "miller.dat")
+    for bench in ("hd3", "im3"):
+        simulate(folder, f"transistor_{bench}", transistor_deck(header, netlist, bench, lp))
     return analyse(folder, temperature)
 
 
@@ -525,9 +649,23 @@ def analyse(folder, temperature):
     transistor_step = settle_or_bound(t, out_step, "transistor")
     t_transistor, transistor_settled = transistor_step
 
-    # read the output stages' static curve
+    # read the output stages' static curves and o1's capacitances
     static = measure.read_wrdata(folder / "static.dat")
-    c1, c3 = fit_stage(static["v(outp)"] - static["v(outn)"], static["v(xdut.o1p)"] - static["v(xdut.o1n)"])
+    static_out = (static["v(outp)"] - static["v(outn)"]).real
+    c1, c3 = fit_curve(static_out, (static["v(xdut.o1p)"] - static["v(xdut.o1n)"]).real)
+    d1, d3 = fit_curve(static_out, (static["v(xdut.o2p)"] - static["v(xdut.o2n)"]).real)
+    miller = resonance.node_figures(measure.read_wrdata(folder / "miller.dat"), "o1")
+    if not (miller["c1_pf"] > 0 and miller["cc_pf"] > 0):
+        raise BenchError(f"o1's capacitances are not positive: C1 {miller['c1_pf']:.4g} pF, "
+                         f"Cc {miller['cc_pf']:.4g} pF")
+    stage = OutputStage(c1, c3, d1, d3, miller["c1_pf"] / miller["cc_pf"])
+    log(f"stages: o1 {c1:.4g} y + {c3:.4g} y^3, o2 {d1:.4g} y + {d3:.4g} y^3, C1 {miller['c1_pf']:.3g} pF, "
+        f"Cc {miller['cc_pf']:.3g} pF")
+
+    # read the pair's curve
+    sweep = measure.read_wrdata(folder / "pair.dat")
+    gm_pair, k3_pair = fit_pair(2 * sweep["v-sweep"].real, sweep["current"].real)
+    log(f"pair: Gm {gm_pair * 1e3:.4g} mS, cubic {k3_pair:.4g} /V^2")
 
     # fit both forms of A(s) and the divider's pole against the closed loop from the mixer too,
     # and keep the one that the rule of PAIR_TOLERANCE chooses
@@ -536,10 +674,10 @@ def analyse(folder, temperature):
     divider_pole, divider_zero = fit_divider(freq, beta, min(FIT_SPAN * f_cross, 1e9))
     log(f"divider: pole {divider_pole / 1e6:.1f} MHz, zero {divider_zero / 1e6:.1f} MHz")
     fixed = Amplifier(Ota(1.0, 1.0, math.inf, slew_v_per_s=slew),
-                      Feedback(r_source, r_in, r_feedback, divider_pole, divider_zero), OutputStage(c1, c3))
+                      Feedback(r_source, r_in, r_feedback, divider_pole, divider_zero), stage)
     measured_loop = (gain, loops["dm"], closed)
     pair, forms, misfits = choose_form(freq, measured_loop, fixed, f_cross)
-    amplifier = forms[pair]
+    amplifier = with_pair(forms[pair], k3_pair)
     log(f"closed-loop misfit up to {FIT_SPAN} crossovers: {100 * misfits[False]:.1f}% of the DC gain with two "
         f"poles and a zero, {100 * misfits[True]:.1f}% with the pole pair, so "
         + ("the pair is kept" if pair else "the two-pole form is kept"))
@@ -554,8 +692,8 @@ def analyse(folder, temperature):
         if span == FIT_SPAN:
             continue
         try:
-            steps[span] = model_step(fit_form(freq, measured_loop, fixed, f_cross, span, pair), t,
-                                     f"model at {span} crossovers")
+            steps[span] = model_step(with_pair(fit_form(freq, measured_loop, fixed, f_cross, span, pair), k3_pair),
+                                     t, f"model at {span} crossovers")
         except (BenchError, ValueError) as error:
             log(f"the fit to {span} crossovers failed ({error}), its settling is not given")
 
@@ -571,7 +709,17 @@ def analyse(folder, temperature):
     common_mode = CommonModeLoop(t0, pc1, pc2)
     corner = Corner(amplifier, common_mode, noise)
 
+    # read the transistors' distortion
+    hd3_run = measure.read_wrdata(folder / "hd3.dat")
+    transistor_hd3 = measure.hd3_dbc(hd3_run["time"].real, (hd3_run["v(outp)"] - hd3_run["v(outn)"]).real,
+                                     HD3_FREQUENCY, periods=HD3_PERIODS)
+    im3_run = measure.read_wrdata(folder / "im3.dat")
+    transistor_im3 = measure.im3_dbc(im3_run["time"].real, (im3_run["v(outp)"] - im3_run["v(outn)"]).real,
+                                     *IM3_TONES)
+
     # predict with the model
+    model_hd3 = sine_hd3(amplifier)
+    model_im3 = two_tone_im3(amplifier)
     frequencies = grid()
     dm_cross, dm_pm = crossover(frequencies, amplifier.loop_gain(frequencies))
     cm_cross, cm_pm = crossover(frequencies, common_mode.loop_gain(frequencies))
@@ -604,9 +752,16 @@ def analyse(folder, temperature):
         "cm_crossover_mhz": cm_cross / 1e6,
         "cm_pm_deg": cm_pm,
         "bw_mhz": bandwidth(frequencies, amplifier.closed_loop(frequencies)) / 1e6,
-        "hd3_dbc": sine_hd3(amplifier),
+        "hd3_dbc": model_hd3,
         "hd3_stage_dbc": 20 * math.log10(amplifier.hd3(HD3_AMPLITUDE, HD3_FREQUENCY)),
-        "im3_dbc": two_tone_im3(amplifier),
+        "transistor_hd3_dbc": transistor_hd3,
+        "hd3_error_db": abs(model_hd3 - transistor_hd3),
+        "im3_dbc": model_im3,
+        "transistor_im3_dbc": transistor_im3,
+        "im3_error_db": abs(model_im3 - transistor_im3),
+        "miller_ratio": stage.miller_ratio,
+        "pair_degeneration": amplifier.ota.degeneration,
+        "pair_gm_ms": gm_pair * 1e3,
         "noise_nv": float(noise.input_nv(divider, NOISE_FREQUENCY)),
         "slew_v_per_us": slew / 1e6,
         "a0_db": 20 * math.log10(a0),
@@ -646,8 +801,8 @@ def main(argv=None):
         return 1
 
     try:
-        corner, figures, measured = run(folder, header, netlist, temperature)
-    except (OSError, BenchError, ModelError, measure.MeasureError) as error:
+        corner, figures, measured = run(folder, header, netlist, temperature, os.environ.get("SIGNOFF_LP", "0"))
+    except (OSError, BenchError, ModelError, measure.MeasureError, resonance.ResonanceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

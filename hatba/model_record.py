@@ -16,6 +16,10 @@ CONFIG = "signoff/hatba.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 BENCHES = ("model", "hd3", "im3", "noise")
 SETTLING_LIMIT = 15.0
+HD3_LIMIT = 3.0
+IM3_LIMIT = 2.0
+# the corners at which the model_hd3 rows hold the model, in both modes
+HD3_CORNERS = ("ss_cold", "ss_hot")
 FORMS = ("two poles and a zero", "with the pole pair")
 
 
@@ -160,25 +164,60 @@ def span_section(records, title="## Settling at each fit span"):
     return lines
 
 
+def _verdict(value, limit, held=True):
+    if not held:
+        return "recorded"
+    return "met" if value <= limit else "missed"
+
+
+def distortion_section(records, title, low_power=False):
+    # the model's HD3 and IM3 beside the model bench's own transistor figures and the hd3 and im3
+    # benches on the whole IP, with the rows that hold them
+    lines = [
+        "",
+        title,
+        "",
+        "| Corner | HD3 (dBc), model | HD3 (dBc), extracted core | Difference (dB) | Row "
+        "| HD3 (dBc), hd3 bench on the extracted IP | IM3 (dBc), model | IM3 (dBc), extracted core "
+        "| Difference (dB) | Row | IM3 (dBc), im3 bench on the extracted IP |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, record in records.items():
+        model, transistor = record["figures"], record["transistor"]
+        hd3_held = corner in HD3_CORNERS
+        im3_held = not low_power
+        lines.append(
+            f"| {corner} | {_number(model['hd3_dbc'])} | {_number(model['transistor_hd3_dbc'])} | "
+            f"{_number(model['hd3_error_db'])} | {_verdict(model['hd3_error_db'], HD3_LIMIT, hd3_held)} | "
+            f"{_number(transistor['hd3_dbc'])} | {_number(model['im3_dbc'])} | "
+            f"{_number(model['transistor_im3_dbc'])} | {_number(model['im3_error_db'])} | "
+            f"{_verdict(model['im3_error_db'], IM3_LIMIT, im3_held)} | {_number(transistor['im3_dbc'])} |")
+    return lines
+
+
 def low_power_section(records):
-    # the same comparison with lp high, which no row holds
+    # the same comparison with lp high, held by the rows lp_model_settling and lp_model_hd3
     lines = [
         "",
         "## Low-power mode",
         "",
-        "The same benches with lp high (`--at lp=1`), the model fitted from those runs. No row holds the model "
-        "in this mode.",
+        "The same benches with lp high (`--at lp=1`), the model fitted from those runs. The row "
+        f"lp_model_settling holds the settling within {SETTLING_LIMIT:g}% at every corner, and lp_model_hd3 the "
+        f"HD3 within {HD3_LIMIT:g} dB at {' and '.join(HD3_CORNERS)}. No row holds IM3 in this mode, whose own "
+        "rows sit at half the frequency, so the tones at 18.6 and 19.8 MHz lie above its band.",
         "",
-        "| Corner | Settling, model / extracted (ns) | Difference (%) | dm crossover (MHz), model / extracted "
-        "| dm margin (deg), model / extracted | HD3 (dBc), model / extracted | IM3 (dBc), model / extracted |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Settling, model / extracted (ns) | Difference (%) | Row | dm crossover (MHz), model / extracted "
+        "| dm margin (deg), model / extracted |",
+        "|---|---|---|---|---|---|",
     ]
     for corner, record in records.items():
         error = record["figures"].get("settle_error_pct", math.nan)
         cells = [f"{_settled(record, 't_model_ns', 'model_settled')} / "
-                 f"{_settled(record, 't_transistor_ns', 'transistor_settled')}", _number(error)]
-        cells += [_pair(record, key) for key in ("dm_crossover_mhz", "dm_pm_deg", "hd3_dbc", "im3_dbc")]
+                 f"{_settled(record, 't_transistor_ns', 'transistor_settled')}", _number(error),
+                 _verdict(error, SETTLING_LIMIT) if math.isfinite(error) else "missed, not given"]
+        cells += [_pair(record, key) for key in ("dm_crossover_mhz", "dm_pm_deg")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += distortion_section(records, "### Distortion, lp high", low_power=True)
     return lines + span_section(records, "### Settling at each fit span, lp high")
 
 
@@ -192,9 +231,13 @@ def markdown(records, commit, low_power=None):
         "",
         "The model bench fits hatba/model.py at each corner from its own runs: the Tian probes and the closed loop "
         "of the extracted core (A(s), the divider's pole, the common-mode loop), the extracted core's 0.8 V step "
-        "(the slew rate from o2 between 20% and 80% of its swing), the output stages' DC curve and the input "
-        "pair's .noise share from the schematic leaves at tight tolerances, and the feedback resistors as measured "
-        "at 1 kHz in the extracted core. Each figure is tagged by where it comes from.",
+        "(the slew rate from the steepest nanosecond of o2), o1's own capacitance C1 and the Miller capacitor Cc "
+        "from an admittance run of the extracted core with o2 held, the static curves of o1 and o2 against the "
+        "output and the input pair's .noise share from the schematic leaves at tight tolerances, the input pair "
+        "block's differential current against its gate voltage on the schematic, and the feedback resistors as "
+        "measured at 1 kHz in the extracted core. It also runs the hd3 and im3 decks on the extracted core with "
+        "shorter records, and the rows compare those figures with the model's. Each figure is tagged by where it "
+        "comes from.",
         "",
         "## Settling",
         "",
@@ -228,59 +271,54 @@ def markdown(records, commit, low_power=None):
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += [
         "",
-        "## HD3 and noise",
+        "## Distortion",
         "",
-        "HD3 at 5 MHz and 0.8 Vppd: the model's figure is the hd3 bench's sine through the whole model, with the "
-        "pair's tanh and the output stages' DC curve. The stages' curve alone, referred through A(15 MHz)/A0 and "
-        "divided by |1 + T| at 15 MHz, is given beside it. The transistors' figure is the hd3 bench on the "
-        "extracted core. Noise at 1 MHz: the model sums the resistors' thermal noise and the pair's share, "
-        "against the noise bench's .noise estimate on the extracted core and the schematic leaves' own total.",
+        "HD3 at 5 MHz and 0.8 Vppd, and IM3 of two tones at "
+        f"{sorted(IM3_TONES)[0] / 1e6:g} and {sorted(IM3_TONES)[1] / 1e6:g} MHz, each levelled to "
+        f"{IM3_AMPLITUDE:g} V peak differential at the output by the closed-loop gain at its own frequency, "
+        "against the smaller tone. The model's figures are the benches' signals through the whole model: the "
+        "degenerated pair and the output stages' error, which the drivers' and followers' static curves and o1's "
+        "capacitive divider set (runs/hd3_mechanism.md gives the mechanism). The model's IM3 is read over one "
+        f"period of the tones' common frequency after {IM3_SETTLE * 1e6:g} us. The extracted core's figures come "
+        "from the model bench's own decks (two periods of the sine ending at 0.6 us, and one period of the tones "
+        "after 0.3 us); the rows model_hd3 and model_im3 hold the model against them, model_hd3 at "
+        f"{' and '.join(HD3_CORNERS)} only, model_im3 at every corner. The hd3 and im3 benches on the whole IP's "
+        "extraction are given beside them.",
+    ]
+    lines += distortion_section(records, "")[2:]
+    lines += [
         "",
-        "| Corner | HD3 (dBc), model | Stages' curve alone (dBc), model | HD3 (dBc), extracted "
-        "| Noise (nV/rtHz), model | Noise, schematic leaves | Noise, extracted |",
-        "|---|---|---|---|---|---|---|",
+        "The stages' error alone in closed form, |e(Y cos wt)| at 3w over |1 + T| at 15 MHz, and the noise at "
+        "1 MHz: the model sums the resistors' thermal noise and the pair's share, against the noise bench's "
+        ".noise estimate on the extracted core and the schematic leaves' own total.",
+        "",
+        "| Corner | HD3, stages' error alone (dBc), model | Noise (nV/rtHz), model | Noise, schematic leaves "
+        "| Noise, extracted |",
+        "|---|---|---|---|---|",
     ]
     for corner, record in records.items():
         model, transistor = record["figures"], record["transistor"]
-        lines.append(f"| {corner} | {_number(model['hd3_dbc'])} | {_number(model['hd3_stage_dbc'])} | "
-                     f"{_number(transistor['hd3_dbc'])} | "
-                     f"{_number(model['noise_nv'])} | {_number(transistor['leaf_noise_nv'])} | "
-                     f"{_number(transistor['noise_nv'])} |")
-    low, high = sorted(IM3_TONES)
-    lines += [
-        "",
-        "## IM3 near the band edge",
-        "",
-        "IM3 is the worse third-order product against the smaller tone, for two tones at "
-        f"{low / 1e6:g} and {high / 1e6:g} MHz, each levelled to {IM3_AMPLITUDE:g} V peak differential at the "
-        "output by the closed-loop gain at its own frequency. The model's figure is the im3 bench's two tones "
-        "through the whole model, with the pair's tanh and the output stages' DC curve, recorded over one period "
-        f"of the tones' common frequency after {IM3_SETTLE * 1e6:g} us. The transistors' figure is the im3 bench "
-        "on the extracted core.",
-        "",
-        "| Corner | IM3 (dBc), model | IM3 (dBc), extracted |",
-        "|---|---|---|",
-    ]
-    for corner, record in records.items():
-        lines.append(f"| {corner} | {_number(record['figures']['im3_dbc'])} | "
-                     f"{_number(record['transistor']['im3_dbc'])} |")
+        lines.append(f"| {corner} | {_number(model['hd3_stage_dbc'])} | {_number(model['noise_nv'])} | "
+                     f"{_number(transistor['leaf_noise_nv'])} | {_number(transistor['noise_nv'])} |")
     lines += [
         "",
         "## Parameters",
         "",
         "| Corner | A0 (dB) | p1 (kHz) | p2 (MHz) | zero (MHz) | pole pair f0 (MHz) | Q | beta0 | divider pole (MHz) "
-        "| Cf zero (MHz) | slew (V/us) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Cf zero (MHz) | slew (V/us) | C1/Cc | pair degeneration | pair Gm (mS) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, record in records.items():
         figures = record["figures"]
         cells = [_number(figures[key], 4) if figures["pole_pair"] or key not in ("f0_mhz", "q_pair") else "none"
                  for key in ("a0_db", "p1_khz", "p2_mhz", "z_mhz", "f0_mhz", "q_pair", "beta0", "beta_pole_mhz",
-                             "beta_zero_mhz", "slew_v_per_us")]
+                             "beta_zero_mhz", "slew_v_per_us", "miller_ratio", "pair_degeneration", "pair_gm_ms")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "A negative zero lies in the right half-plane. The divider's pole and Cf's zero are fitted to vx over "
               "the output in the loop run; where they lie close together the divider is flat and their place means "
-              "little. The slew rate is differential, at the output."]
+              "little. The slew rate is differential, at the output. The pair's degeneration is the share of its "
+              "1/Gm that its source resistors hold in the model's curve, set so that the curve's cubic is the pair "
+              "block's own."]
     if low_power:
         lines += low_power_section(low_power)
     lines.append("")
@@ -332,13 +370,30 @@ def main(argv=None):
         (record_folder / "model" / f"{corner}_lp.json").write_text(json.dumps(record, indent=1) + "\n")
     (record_folder / "model.md").write_text(markdown(records, commit, low_power))
     log(f"wrote {record_folder / 'model.md'}")
-    missed = [corner for corner, record in records.items()
-              if not record["figures"].get("settle_error_pct", math.nan) <= SETTLING_LIMIT]
-    # the low-power runs hold no model row, so only a run that gave nothing fails them
-    if missed or any(code != 0 for (corner, mode), code in codes.items() if not mode):
-        log(f"settling agreement missed at {', '.join(missed)}" if missed else "a signoff sim run failed")
+    missed = missed_rows(records, low_power)
+    for row in missed:
+        log(f"missed: {row}")
+    # A missed low-power row is listed in signoff/pending, so only a run that gave nothing fails that mode.
+    if [row for row in missed if not row.startswith("lp_")] or any(
+            code != 0 for (corner, mode), code in codes.items() if not mode):
+        log("a row of the full mode is missed" if missed else "a signoff sim run failed")
         return 1
     return 0
+
+
+def missed_rows(records, low_power):
+    # the model rows that a corner misses, by row and corner
+    missed = []
+    for prefix, group in (("", records), ("lp_", low_power)):
+        for corner, record in group.items():
+            figures = record["figures"]
+            if not figures.get("settle_error_pct", math.nan) <= SETTLING_LIMIT:
+                missed.append(f"{prefix}model_settling at {corner}")
+            if corner in HD3_CORNERS and not figures.get("hd3_error_db", math.nan) <= HD3_LIMIT:
+                missed.append(f"{prefix}model_hd3 at {corner}")
+            if not prefix and not figures.get("im3_error_db", math.nan) <= IM3_LIMIT:
+                missed.append(f"model_im3 at {corner}")
+    return missed
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import shlex
 import subprocess
 import sys
@@ -13,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from hatba.model import Corner, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FULL_SCALE = 0.4  # peak of the differential output, V
 LOWEST_HZ = 1e6
@@ -214,7 +217,7 @@ def revision():
 # Record and picture
 
 def write_record(path, command, corner_name, parameters_revision, code_revision, seed, resolution, samples,
-                 tones, analysis):
+                 tones, analysis, quiet=None, transistors=None):
     products = third_order(tones.bins)
     spur_kind = "a third-order product" if analysis.spur_bin in products else "not a third-order product"
     rows = "\n".join(
@@ -246,8 +249,68 @@ The model's parameters are those of corner {corner_name} from revision {paramete
 | SNDR | {analysis.sndr_db:.1f} dB |
 | Largest spur | {analysis.spur_dbc:.1f} dB against one tone, at {analysis.spur_bin * resolution / 1e6:.1f} MHz, {spur_kind} |
 """
+    if quiet is not None and transistors is not None:
+        text += transistor_section(corner_name, resolution, quiet, transistors)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+
+
+def transistor_section(corner_name, resolution, quiet, transistors):
+    # the same tones through the model without its noise and through the extracted whole IP
+    sndr_db, spur_dbc, spur_mhz, command = transistors
+    return f"""
+## The same tones on the transistors
+
+The same tones, with the same amplitudes and phases at the mixer, were run through the extracted whole IP at
+{corner_name} by the multitone bench (hatba/multitone.py), which has no noise source, and through the model with
+its noise left out, so that both figures are distortion alone. The command was:
+
+```
+{command}
+```
+
+| Result, no noise | SNDR (dB) | Largest spur (dB against one tone) | at (MHz) |
+|---|---|---|---|
+| model | {quiet.sndr_db:.1f} | {quiet.spur_dbc:.1f} | {quiet.spur_bin * resolution / 1e6:.1f} |
+| extracted whole IP | {sndr_db:.1f} | {spur_dbc:.1f} | {spur_mhz:.1f} |
+| model less extracted | {quiet.sndr_db - sndr_db:+.1f} | {quiet.spur_dbc - spur_dbc:+.1f} | |
+"""
+
+
+def transistor_run(corner_name, tones, resolution, samples, folder, log=print):
+    # the multitone bench on the extracted whole IP, through signoff, with the tones in a file
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tones_path = folder / "tones.json"
+    tones_path.write_text(json.dumps({
+        "note": "written by hatba/sndr.py for the multitone bench",
+        "bins": [int(value) for value in tones.bins], "phases": [float(value) for value in tones.phases],
+        "amplitudes": [float(value) for value in tones.amplitudes], "resolution_hz": resolution,
+        "samples": samples}, indent=1) + "\n")
+    out = folder / "signoff"
+    arguments = ["signoff", "sim", "signoff/hatba.toml", "multitone", "--corner", corner_name, "-j", "1",
+                 "--out", str(out)]
+    log(f"sndr: running the tones on the extracted whole IP at {corner_name}, which takes a few minutes")
+    finished = subprocess.run(arguments, cwd=ROOT, env=dict(os.environ, HATBA_TONES=str(tones_path.resolve())),
+                              capture_output=True, text=True)
+    (folder / "signoff.log").write_text(finished.stdout + finished.stderr)
+    path = out / "spec" / "multitone" / corner_name / "command.log"
+    if finished.returncode != 0 or not path.is_file():
+        raise SndrError(f"the multitone bench failed, see {folder / 'signoff.log'}")
+    printed = {}
+    for line in path.read_text().splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            printed[words[0].strip()] = words[1].strip()
+    try:
+        figures = [float(printed[key]) for key in ("sndr_db", "spur_dbc", "spur_mhz")]
+    except (KeyError, ValueError) as error:
+        raise SndrError(f"{path}: no figure {error}") from None
+    if not all(math.isfinite(value) for value in figures):
+        raise SndrError(f"{path}: a figure is not finite")
+    command = f"HATBA_TONES={tones_path.relative_to(ROOT) if tones_path.is_relative_to(ROOT) else tones_path} " \
+              + shlex.join(arguments[:-2])
+    return (*figures, command)
 
 
 def plot(path, corner_name, seed, resolution, analysis):
@@ -278,7 +341,7 @@ def plot(path, corner_name, seed, resolution, analysis):
 
 
 def run(parameters, seed, out, png, resolution=RESOLUTION_HZ, samples=SAMPLES, count=TONES, command=None,
-        log=print):
+        log=print, transistors=None):
     corner_name, parameters_revision, corner = load(parameters)
     code_revision = revision()
     log(f"sndr: corner {corner_name}, parameters of revision {parameters_revision}, seed {seed}")
@@ -288,9 +351,18 @@ def run(parameters, seed, out, png, resolution=RESOLUTION_HZ, samples=SAMPLES, c
     if not math.isfinite(analysis.sndr_db):
         raise SndrError("the record holds no noise and no distortion, so its SNDR is not a figure")
 
+    # run the same tones through the model without noise and through the transistors
+    quiet = transistor_figures = None
+    if transistors is not None:
+        _, quiet_values = simulate(corner.amplifier, tones, resolution, samples)
+        quiet = analyse(quiet_values, tones.bins, int(round(BAND_HZ / resolution)))
+        log(f"sndr: without noise the model gives {quiet.sndr_db:.1f} dB")
+        transistor_figures = transistor_run(corner_name, tones, resolution, samples, transistors, log)
+        log(f"sndr: the extracted whole IP gives {transistor_figures[0]:.1f} dB")
+
     # write the record and the picture
     write_record(Path(out), command or "python3 -m hatba.sndr", corner_name, parameters_revision, code_revision,
-                 seed, resolution, samples, tones, analysis)
+                 seed, resolution, samples, tones, analysis, quiet, transistor_figures)
     log(f"sndr: wrote {out}")
     if png is not None:
         plot(Path(png), corner_name, seed, resolution, analysis)
@@ -307,10 +379,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="the record, for example runs/sndr.md")
     parser.add_argument("--png", help="the spectrum, for example doc/img/sndr.png")
     parser.add_argument("--resolution", type=float, default=RESOLUTION_HZ, help="bin width in Hz")
+    parser.add_argument("--transistors", help="a folder for the same tones on the extracted whole IP, "
+                        "run through signoff; left out, only the model runs")
     args = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "hatba.sndr", *argv])
     try:
-        run(args.parameters, args.seed, args.out, args.png, args.resolution, command=command)
+        run(args.parameters, args.seed, args.out, args.png, args.resolution, command=command,
+            transistors=args.transistors)
     except (SndrError, ModelError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1

@@ -133,31 +133,63 @@ def test_slew_limited_step():
 
 # Distortion
 
-def test_open_loop_hd3_of_a_known_cubic():
-    print("model: u = c1 y + c3 y^3 gives c3 Y^2 / (4 c1) at the third harmonic")
-    assert OutputStage(1.0, 0.1406).hd3_open(0.4) == pytest.approx(0.1406 * 0.16 / 4, rel=1e-12)
-    assert OutputStage(2.0, 0.5).hd3_open(0.4) == pytest.approx(0.01, rel=1e-12)
-    assert 20 * math.log10(OutputStage(1.0, 0.1406).hd3_open(0.4)) == pytest.approx(-45.0, abs=0.01)
+# a stage whose numbers were worked by hand: D = 1.05 + 1.9 * 0.025 = 1.0975 and
+# cubic = (1.9 * -0.08 - 0.005) / D = -0.1430524
+STAGE = OutputStage(c1=-0.025, c3=-0.08, d1=1.05, d3=0.005, miller_ratio=0.9)
 
-    # the o1 that an output needs, over c1
-    stage = OutputStage(2.0, 0.5)
+
+def test_stage_error_of_a_known_stage():
+    print("model: e(y) = ((1 + C1/Cc) c3 - d3) y^3 / (d1 - (1 + C1/Cc) c1), worked by hand")
+    assert STAGE.gain_term == pytest.approx(1.0975, rel=1e-12)
+    assert STAGE.cubic == pytest.approx(-0.157 / 1.0975, rel=1e-12)
+    assert STAGE.error(0.4) == pytest.approx(-0.157 / 1.0975 * 0.064, rel=1e-12)
+    assert STAGE.hd3_open(0.4) == pytest.approx(0.157 / 1.0975 * 0.16 / 4, rel=1e-12)
+    assert 20 * math.log10(STAGE.hd3_open(0.4)) == pytest.approx(-44.85, abs=0.01)
+
+    # the leak of the dominant pole is the drivers' curve over c1
     y = np.linspace(-0.5, 0.5, 11)
-    assert stage.needed(y) == pytest.approx(y + 0.25 * y ** 3, abs=1e-15)
+    assert STAGE.needed(y) == pytest.approx(y + 3.2 * y ** 3, abs=1e-15)
 
 
-def test_closed_loop_hd3_is_referred_and_divided_by_one_plus_t():
-    print("model: Amplifier.hd3 is the stage's HD3 times |A(3 f0)|/A0 over |1 + T| at the third harmonic")
+def test_gate_share_scales_the_drivers_error():
+    print("model: o1's capacitive divider raises the drivers' share by (1 + C1/Cc), the followers' not")
+    drivers = [OutputStage(-0.025, -0.08, 1.05, 0.0, ratio) for ratio in (0.0, 1.0)]
+    followers = [OutputStage(-0.025, 0.0, 1.05, 0.005, ratio) for ratio in (0.0, 1.0)]
+    assert drivers[1].cubic / drivers[0].cubic == pytest.approx(2 * 1.075 / 1.1, rel=1e-12)
+    assert followers[1].cubic / followers[0].cubic == pytest.approx(1.075 / 1.1, rel=1e-12)
+
+    # both compress, so their shares add
+    assert abs(STAGE.cubic) > abs(drivers[1].cubic * 1.075 / 1.0975)
+
+
+def test_stage_output_inverts_the_error():
+    print("model: output(x) solves y - e(y) = x")
+    for x in (-0.6, -0.4, -0.01, 0.0, 0.2, 0.45):
+        y = STAGE.output(x)
+        assert y - STAGE.error(y) == pytest.approx(x, abs=1e-14)
+    assert STAGE.output(0.4) < 0.4
+
+
+def test_stage_without_gain_is_refused():
+    print("model: a stage whose o2 and o1 terms cancel, or with a negative C1/Cc, is refused")
+    with pytest.raises(ModelError):
+        OutputStage(0.5, 0.0, 1.0, 0.0, 1.0)
+    with pytest.raises(ModelError):
+        OutputStage(-0.025, -0.08, 1.05, 0.005, -0.1)
+
+
+def test_closed_loop_hd3_is_divided_by_one_plus_t():
+    print("model: Amplifier.hd3 is the stages' HD3 at the output over |1 + T| at the third harmonic")
     amplifier = case_corner().amplifier
     for f0 in (1e6, 5e6, 8e6):
-        referred = abs(amplifier.ota.gain(3 * f0)) / amplifier.ota.a0
-        expected = amplifier.stage.hd3_open(0.4) * referred / abs(1 + amplifier.loop_gain(3 * f0))
+        expected = amplifier.stage.hd3_open(0.4) / abs(1 + amplifier.loop_gain(3 * f0))
         assert amplifier.hd3(0.4, f0) == pytest.approx(expected, rel=1e-12)
     with pytest.raises(ModelError):
         Amplifier(amplifier.ota, amplifier.feedback).hd3(0.4, 5e6)
 
 
 def test_transient_sine_gives_predicted_hd3():
-    print("model: a 5 MHz sine through the cubic and the loop gives Amplifier.hd3 within 1 dB")
+    print("model: a 5 MHz sine through the stages' error and the loop gives Amplifier.hd3 within 1 dB")
     corner = case_corner()
     ota = corner.amplifier.ota
     amplifier = Amplifier(Ota(ota.a0, ota.p1_hz, ota.p2_hz, ota.z_hz), corner.amplifier.feedback,
@@ -173,6 +205,23 @@ def test_transient_sine_gives_predicted_hd3():
     print(f"model: output {found.fundamental:.4f} V, HD3 {found.hd3_dbc:.2f} dBc against {predicted:.2f} dBc")
     assert found.fundamental == pytest.approx(peak, rel=0.01)
     assert found.hd3_dbc == pytest.approx(predicted, abs=1.0)
+
+
+def test_degenerated_pair_of_a_known_cubic():
+    print("model: the pair's current is tanh at rho 0, and its cubic falls as (1 - rho)")
+    limit = 0.2
+    for rho in (0.0, 0.35, 0.7):
+        ota = Ota(2000, 50e3, math.inf, slew_v_per_s=limit * 2000 * 2 * math.pi * 50e3, degeneration=rho)
+        assert ota.v_limit == pytest.approx(limit, rel=1e-12)
+        v = 0.01
+        cubic = (ota.pair(v) - v) / v ** 3
+        assert cubic == pytest.approx(-(1 - rho) / (3 * limit ** 2), rel=0.01)
+        assert ota.pair(10.0) == pytest.approx(limit, rel=1e-6)
+        assert ota.pair(-10.0) == pytest.approx(-limit, rel=1e-6)
+    bare = Ota(2000, 50e3, math.inf, slew_v_per_s=limit * 2000 * 2 * math.pi * 50e3)
+    assert bare.pair(0.1) == pytest.approx(limit * math.tanh(0.5), rel=1e-12)
+    with pytest.raises(ModelError):
+        Ota(2000, 50e3, math.inf, degeneration=1.0)
 
 
 # Parameters
@@ -221,7 +270,7 @@ def test_parameters_that_are_not_a_mapping_are_refused():
 def test_stage_without_linear_term_is_refused():
     print("model: an output stage with c1 = 0 is refused")
     with pytest.raises(ModelError):
-        OutputStage(0.0, 0.1)
+        OutputStage(0.0, 0.1, 1.05, 0.005, 0.9)
 
 
 # Noise

@@ -147,18 +147,71 @@ def test_step_that_never_settles_gives_the_window():
 
 
 def test_stage_fit_of_a_known_cubic():
-    print("model bench: o1 = 0.02 y + 0.004 y^3 gives c1 and c3 back")
-    y = np.linspace(-0.55, 0.55, 121)
-    c1, c3 = bench.fit_stage(y, 0.001 + 0.02 * y + 0.004 * y ** 3)
-    assert c1 == pytest.approx(0.02, rel=1e-9)
-    assert c3 == pytest.approx(0.004, rel=1e-6)
+    print("model bench: o1 = 0.02 y + 0.004 y^3 gives k1 and k3 back, its even part left out")
+    y = np.linspace(-0.55, 0.55, 221)
+    k1, k3 = bench.fit_curve(y, 0.001 + 0.02 * y + 0.3 * y ** 2 + 0.004 * y ** 3)
+    assert k1 == pytest.approx(0.02, rel=1e-5)
+    assert k3 == pytest.approx(0.004, rel=1e-3)
+
+    # in either order of the sweep
+    assert bench.fit_curve(y[::-1], 0.02 * y[::-1] + 0.004 * y[::-1] ** 3)[1] == pytest.approx(k3, rel=1e-3)
+
+
+def test_stage_fit_holds_the_third_harmonic_of_a_knee():
+    print("model bench: for a curve with a fifth-order knee, k3 Y^3 / 4 is its third harmonic at Y")
+    y = np.linspace(-0.6, 0.6, 481)
+    k1, k3 = bench.fit_curve(y, 0.02 * y - 0.5 * y ** 5)
+    theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    wave = 0.02 * 0.4 * np.cos(theta) - 0.5 * (0.4 * np.cos(theta)) ** 5
+    third = 2 * np.mean(wave * np.cos(3 * theta))
+    assert k3 * 0.4 ** 3 / 4 == pytest.approx(third, rel=0.01)
 
 
 def test_stage_fit_needs_the_whole_swing():
-    print("model bench: a sweep short of the full-scale swing is refused")
+    print("model bench: a sweep short of the full-scale swing, or a garbled one, is refused")
     y = np.linspace(-0.2, 0.2, 41)
     with pytest.raises(bench.BenchError):
-        bench.fit_stage(y, 0.02 * y)
+        bench.fit_curve(y, 0.02 * y)
+    y = np.linspace(-0.6, 0.6, 41)
+    with pytest.raises(bench.BenchError):
+        bench.fit_curve(y, np.where(y > 0.3, np.nan, 0.02 * y))
+    with pytest.raises(bench.BenchError):
+        bench.fit_curve(y, (0.02 * y)[:-1])
+
+
+def test_pair_fit_of_a_known_curve():
+    print("model bench: a degenerated pair's i = Gm (v - 5.4 v^3) gives Gm and the cubic back")
+    v = np.linspace(-0.3, 0.3, 301)
+    gm, k3 = bench.fit_pair(v, 2.24e-3 * (v - 5.4 * v ** 3 + 20 * v ** 5) + 1e-7)
+    assert gm == pytest.approx(2.24e-3, rel=1e-6)
+    assert k3 == pytest.approx(-5.4, rel=1e-3)
+    assert bench.degeneration(-5.4, 0.2) == pytest.approx(1 - 3 * 5.4 * 0.04, rel=1e-12)
+    assert bench.degeneration(-1 / (3 * 0.2 ** 2), 0.2) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pair_fit_refuses_a_short_or_garbled_sweep():
+    print("model bench: a pair sweep short of its range, garbled, inverted or expanding is refused")
+    v = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(bench.BenchError):
+        bench.fit_pair(v, 2e-3 * v)
+    v = np.linspace(-0.3, 0.3, 301)
+    with pytest.raises(bench.BenchError):
+        bench.fit_pair(v, np.where(v > 0, np.inf, 2e-3 * v))
+    with pytest.raises(bench.BenchError):
+        bench.fit_pair(v, -2e-3 * v)
+    with pytest.raises(bench.BenchError):
+        bench.degeneration(+1.0, 0.2)
+
+
+def test_transistor_decks_shorten_the_benches():
+    print("model bench: the transistors' hd3 and im3 decks keep the benches' circuit with shorter records")
+    hd3 = bench.transistor_deck("/h.spice", "cells.spice", "hd3", "1")
+    assert ".include /h.spice\n.include cells.spice" in hd3
+    assert ".param lp=1" in hd3 and ".param lp=0" not in hd3
+    assert "tran 5e-10 6e-07 0 5e-10" in hd3
+    im3 = bench.transistor_deck("/h.spice", "cells.spice", "im3", "0")
+    assert "tran 5e-10 1.96667e-06 0 5e-10" in im3
+    assert "alterparam a1" in im3
 
 
 def test_missing_output_fails(tmp_path):

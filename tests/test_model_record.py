@@ -13,7 +13,9 @@ def figures(**values):
         "settle_error_pct": 2.5, "t_model_ns": 31.6, "t_transistor_ns": 32.4,
         "transistor_settled": 1, "model_settled": 1,
         "dm_crossover_mhz": 33.2, "dm_pm_deg": 74.5, "cm_crossover_mhz": 11.8, "cm_pm_deg": 77.6,
-        "hd3_dbc": -63.5, "hd3_stage_dbc": -103.0, "im3_dbc": -41.7, "noise_nv": 12.0,
+        "hd3_dbc": -63.5, "hd3_stage_dbc": -64.0, "im3_dbc": -41.7, "noise_nv": 12.0,
+        "transistor_hd3_dbc": -62.2, "hd3_error_db": 1.3, "transistor_im3_dbc": -42.9, "im3_error_db": 1.2,
+        "miller_ratio": 0.92, "pair_degeneration": 0.41, "pair_gm_ms": 2.14,
         "a0_db": 68.2, "p1_khz": 36.5, "p2_mhz": 996.0, "z_mhz": -270.0, "f0_mhz": 250.0, "q_pair": 1.5, "beta0": 0.355,
         "beta_pole_mhz": 285.0, "beta_zero_mhz": 150.0, "slew_v_per_us": 54.0,
         "pole_pair": 1, "fit_misfit_pct": 9.7, "two_pole_misfit_pct": 21.6, "pair_misfit_pct": 9.7,
@@ -70,20 +72,34 @@ def test_missing_im3_run_fails(tmp_path):
         model_record.read_corner("tt", tmp_path, "abc123")
 
 
-def test_record_has_the_im3_table(tmp_path):
-    print("model record: runs/model.md gets the IM3 table, model against extracted at every corner")
+def test_record_has_the_distortion_table(tmp_path):
+    print("model record: runs/model.md gets HD3 and IM3 of the model, the model bench's extracted core and the "
+          "benches, with the rows' verdicts")
     for corner in ("tt", "ss_hot"):
         write_corner(tmp_path, corner, LOGS)
     records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ss_hot")}
-    records["ss_hot"]["figures"]["im3_dbc"] = -38.26
+    records["ss_hot"]["figures"].update(im3_dbc=-38.26, im3_error_db=4.64, hd3_error_db=3.4)
     text = model_record.markdown(records, "abc123")
     assert "signoff sim signoff/hatba.toml model hd3 im3 noise --corner CORNER -j 1" in text
-    assert "## IM3 near the band edge" in text
     assert "18.6 and 19.8 MHz" in text
-    table = text.split("## IM3 near the band edge", 1)[1].split("## ", 1)[0]
-    assert "| Corner | IM3 (dBc), model | IM3 (dBc), extracted |" in table
-    assert "| tt | -41.7 | -47.3 |" in table
-    assert "| ss_hot | -38.3 | -47.3 |" in table
+    table = text.split("## Distortion", 1)[1].split("## ", 1)[0]
+    assert "| tt | -63.5 | -62.2 | 1.3 | recorded | -73.5 | -41.7 | -42.9 | 1.2 | met | -47.3 |" in table
+    assert "| ss_hot | -63.5 | -62.2 | 3.4 | missed | -73.5 | -38.3 | -42.9 | 4.64 | missed | -47.3 |" in table
+
+
+def test_missed_rows_of_both_modes(tmp_path):
+    print("model record: the missed model rows are named by row and corner, in both modes")
+    for corner in ("tt", "ss_cold"):
+        write_corner(tmp_path, corner, LOGS)
+    records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ss_cold")}
+    low = {corner: json.loads(json.dumps(record)) for corner, record in records.items()}
+    assert model_record.missed_rows(records, low) == []
+    records["tt"]["figures"].update(hd3_error_db=9.0, im3_error_db=2.5)
+    records["ss_cold"]["figures"].update(hd3_error_db=3.5)
+    low["tt"]["figures"].update(settle_error_pct=30.0, im3_error_db=4.0)
+    low["ss_cold"]["figures"].update(hd3_error_db=2.9)
+    assert model_record.missed_rows(records, low) == [
+        "model_im3 at tt", "model_hd3 at ss_cold", "lp_model_settling at tt"]
 
 
 def test_low_power_runs_are_read_and_recorded(tmp_path):
@@ -128,8 +144,8 @@ def test_record_has_the_span_table(tmp_path):
 
     print("model record: the parameters give no pole pair where the form has none")
     parameters = text.split("## Parameters", 1)[1]
-    assert "| tt | 68.2 | 36.5 | 996 | -270 | none | none | 0.355 | 285 | 150 | 54 |" in parameters
-    assert "| ff_hot | 68.2 | 36.5 | 996 | -270 | 250 | 1.5 | 0.355 | 285 | 150 | 54 |" in parameters
+    assert "| tt | 68.2 | 36.5 | 996 | -270 | none | none | 0.355 | 285 | 150 | 54 | 0.92 | 0.41 | 2.14 |" in parameters
+    assert "| ff_hot | 68.2 | 36.5 | 996 | -270 | 250 | 1.5 | 0.355 | 285 | 150 | 54 | 0.92 | 0.41 | 2.14 |" in parameters
 
 
 def test_span_cells_of_bounds_and_failed_fits():

@@ -105,8 +105,8 @@ def test_noise_alone_gives_the_density_through_the_loop():
 
 
 def test_two_tone_im3_of_a_known_cubic():
-    print("sndr: two tones through the cubic give IM3 of 3/4 (c3/c1) Y1^2 Y2, referred through A/A0, "
-          "over |1 + T| at the product")
+    print("sndr: two tones through the stages' error give 3/4 k Y1^2 Y2 at 2 f1 - f2, over |1 + T| "
+          "at the product")
     corner = without_slew(case_corner())
     amplifier = corner.amplifier
     bins = np.array([8, 10])
@@ -116,7 +116,7 @@ def test_two_tone_im3_of_a_known_cubic():
     analysis = sndr.analyse(values, bins, int(sndr.BAND_HZ / RESOLUTION))
     amplitude = np.sqrt(2 * analysis.spectrum)
     low, high = analysis.tone_amplitudes
-    k = amplifier.stage.c3 / amplifier.stage.c1
+    k = amplifier.stage.cubic
 
     # compare every in-band product with its prediction
     a, b = bins
@@ -125,8 +125,7 @@ def test_two_tone_im3_of_a_known_cubic():
                 (3 * b, 0.25 * high ** 3), (2 * b + a, 0.75 * high ** 2 * low))
     for product, open_loop in products:
         frequency = product * RESOLUTION
-        referred = abs(amplifier.ota.gain(frequency)) / amplifier.ota.a0
-        predicted = k * open_loop * referred / abs(1 + amplifier.loop_gain(frequency))
+        predicted = abs(k) * open_loop / abs(1 + amplifier.loop_gain(frequency))
         error = 20 * math.log10(amplitude[product] / predicted)
         print(f"sndr: {product * RESOLUTION / 1e6:g} MHz at {20 * math.log10(amplitude[product] / high):.2f} "
               f"dBc, {error:+.2f} dB from the prediction")
