@@ -123,6 +123,9 @@ class Project:
         for corner in self.corners:
             record["corner"] = corner
             (self.model / f"{corner}.json").write_text(json.dumps(record))
+            low_power = copy.deepcopy(record)
+            low_power["figures"].update(hd3_dbc=-50.5, transistor_hd3_dbc=-49.0, hd3_error_db=1.5)
+            (self.model / f"{corner}_lp.json").write_text(json.dumps(low_power))
         (self.out / "img").mkdir(parents=True)
         (self.out / "img" / "layout.png").write_bytes(b"picture")
         (self.out / "datasheet.rst").write_text(TEMPLATE)
@@ -212,6 +215,23 @@ def generated(tmp_path_factory):
 
 
 # Tests
+
+def test_distortion_block_sets_the_model_beside_the_transistors(generated):
+    print("datasheet: the distortion table gives HD3 and IM3 of the model, the model bench's extracted core and "
+          "the difference in both modes, and the sign-off rows on the whole IP")
+    project, text = generated
+    header, rows = list_table(block(text, "distortion"))
+    assert header == ["Figure", "Unit", "Source", *project.corners]
+    labels = [(row[0], row[2]) for row in rows]
+    assert ("HD3 at 0.8 Vppd and 5 MHz", "model") in labels
+    assert ("HD3 at 0.8 Vppd and 5 MHz", "extracted core, model bench") in labels
+    assert ("HD3 at 0.8 Vppd and 5 MHz, lp high, difference", "model against extracted") in labels
+    assert ("IM3 of two tones near 19 MHz", "extracted whole IP, sign-off") in labels
+    cells = {(row[0], row[2]): row[3:] for row in rows}
+    assert cells[("HD3 at 0.8 Vppd and 5 MHz, lp high", "extracted core, model bench")] == ["-49.0"] * 5
+    assert cells[("IM3 of two tones near 19 MHz, difference", "model against extracted")] == ["0.800"] * 5
+    assert "``make model`` on revision hand-written" in block(text, "distortion")
+
 
 def test_numbers_and_step():
     print("datasheet: figures keep three significant digits, and the step is the settle bench's")

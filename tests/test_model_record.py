@@ -50,7 +50,7 @@ def test_im3_bench_runs_with_the_model():
 
 def test_corner_carries_both_im3_figures(tmp_path):
     print("model record: a corner's record holds the model's IM3 and the im3 bench's")
-    write_corner(tmp_path, "tt", LOGS)
+    write_corner(tmp_path, "tt" + model_record.FULL, LOGS)
     record = model_record.read_corner("tt", tmp_path, "abc123")
     assert record["figures"]["im3_dbc"] == pytest.approx(-41.7)
     assert record["transistor"]["im3_dbc"] == pytest.approx(-47.31)
@@ -60,14 +60,14 @@ def test_corner_carries_both_im3_figures(tmp_path):
 @pytest.mark.parametrize("log", ["", "im3_dbc = nan\n", "tone_v = 0.2\n"])
 def test_missing_im3_figure_fails(tmp_path, log):
     print(f"model record: an im3 log of {log!r} fails the corner")
-    write_corner(tmp_path, "tt", dict(LOGS, im3=log))
+    write_corner(tmp_path, "tt" + model_record.FULL, dict(LOGS, im3=log))
     with pytest.raises(RecordError, match="im3_dbc"):
         model_record.read_corner("tt", tmp_path, "abc123")
 
 
 def test_missing_im3_run_fails(tmp_path):
     print("model record: a corner without an im3 run fails")
-    write_corner(tmp_path, "tt", {name: text for name, text in LOGS.items() if name != "im3"})
+    write_corner(tmp_path, "tt" + model_record.FULL, {name: text for name, text in LOGS.items() if name != "im3"})
     with pytest.raises(RecordError, match="im3"):
         model_record.read_corner("tt", tmp_path, "abc123")
 
@@ -76,11 +76,11 @@ def test_record_has_the_distortion_table(tmp_path):
     print("model record: runs/model.md gets HD3 and IM3 of the model, the model bench's extracted core and the "
           "benches, with the rows' verdicts")
     for corner in ("tt", "ss_hot"):
-        write_corner(tmp_path, corner, LOGS)
+        write_corner(tmp_path, corner + model_record.FULL, LOGS)
     records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ss_hot")}
     records["ss_hot"]["figures"].update(im3_dbc=-38.26, im3_error_db=4.64, hd3_error_db=3.4)
     text = model_record.markdown(records, "abc123")
-    assert "signoff sim signoff/hatba.toml model hd3 im3 noise --corner CORNER -j 1" in text
+    assert "signoff sim signoff/hatba.toml model hd3 im3 noise --corner CORNER -j 1 --at lp=0" in text
     assert "18.6 and 19.8 MHz" in text
     table = text.split("## Distortion", 1)[1].split("## ", 1)[0]
     assert "| tt | -63.5 | -62.2 | 1.3 | recorded | -73.5 | -41.7 | -42.9 | 1.2 | met | -47.3 |" in table
@@ -90,7 +90,7 @@ def test_record_has_the_distortion_table(tmp_path):
 def test_missed_rows_of_both_modes(tmp_path):
     print("model record: the missed model rows are named by row and corner, in both modes")
     for corner in ("tt", "ss_cold"):
-        write_corner(tmp_path, corner, LOGS)
+        write_corner(tmp_path, corner + model_record.FULL, LOGS)
     records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ss_cold")}
     low = {corner: json.loads(json.dumps(record)) for corner, record in records.items()}
     assert model_record.missed_rows(records, low) == []
@@ -104,7 +104,7 @@ def test_missed_rows_of_both_modes(tmp_path):
 
 def test_low_power_runs_are_read_and_recorded(tmp_path):
     print("model record: the lp runs are read from their own folders and get a section of their own")
-    write_corner(tmp_path, "tt", LOGS)
+    write_corner(tmp_path, "tt" + model_record.FULL, LOGS)
     write_corner(tmp_path, "tt" + model_record.LOW_POWER, LOGS)
     full = model_record.read_corner("tt", tmp_path, "abc123")
     low = model_record.read_corner("tt", tmp_path, "abc123", low_power=True)
@@ -129,7 +129,7 @@ def test_record_has_the_span_table(tmp_path):
     print("model record: runs/model.md gets the settling agreement at 3 to 6 crossovers, with the form, at every "
           "corner")
     for corner in ("tt", "ff_hot"):
-        write_corner(tmp_path, corner, LOGS)
+        write_corner(tmp_path, corner + model_record.FULL, LOGS)
     records = {corner: model_record.read_corner(corner, tmp_path, "abc123") for corner in ("tt", "ff_hot")}
     records["tt"]["figures"].update(pole_pair=0, fit_misfit_pct=4.2, two_pole_misfit_pct=4.2, pair_misfit_pct=3.9,
                                     settle_error_span3_pct=6.04, settle_error_span6_pct=12.0)
@@ -174,8 +174,8 @@ GARBLED = [
 @pytest.mark.parametrize("name, change, message", GARBLED, ids=[case[0] for case in GARBLED])
 def test_garbled_span_figures_fail_the_corner(tmp_path, name, change, message):
     print(f"model record: a model record with {name} fails the corner")
-    write_corner(tmp_path, "tt", LOGS)
-    path = tmp_path / "tt" / "spec" / "model" / "tt" / "model.json"
+    write_corner(tmp_path, "tt" + model_record.FULL, LOGS)
+    path = tmp_path / "tt_lp_0.0" / "spec" / "model" / "tt_lp_0.0" / "model.json"
     record = json.loads(path.read_text())
     for key, value in change.items():
         if value is None:
@@ -189,7 +189,7 @@ def test_garbled_span_figures_fail_the_corner(tmp_path, name, change, message):
 
 def test_low_power_section_has_its_span_table(tmp_path):
     print("model record: the lp section gets its own span table")
-    write_corner(tmp_path, "tt", LOGS)
+    write_corner(tmp_path, "tt" + model_record.FULL, LOGS)
     write_corner(tmp_path, "tt" + model_record.LOW_POWER, LOGS)
     full = model_record.read_corner("tt", tmp_path, "abc123")
     low = model_record.read_corner("tt", tmp_path, "abc123", low_power=True)
