@@ -190,8 +190,8 @@ With the specification met on the extracted core, the plan's section beyond the 
    * - 31
      - A row holding the model's IM3 within 3 dB would rest on two corners.
      - minor
-     - The model bench prints its IM3 at the im3 bench's two tones at every corner, and ``make model`` records it beside the transistors'; no row is set on it.
-     - ``make model`` (runs/model.md, IM3 table); tests/test_model_bench.py and tests/test_model_record.py.
+     - The model bench prints its IM3 at the im3 bench's two tones at every corner, and ``make model`` records it beside the transistors'. Once the model's pair was held to the pair block's cubic it agreed within 1.6 dB at all five corners, and the row model_im3 now holds it within 2 dB at every corner with lp low.
+     - ``make model`` (runs/model.md on 4601bab, distortion table); the model_im3 row at every corner; tests/test_model_bench.py and tests/test_model_record.py.
    * - 32
      - The planned characterisation benches would double CI's CPU time.
      - minor
@@ -226,7 +226,7 @@ The low-power mode was read once against the bias block and the recorded runs be
 Review of the damped output stage
 ---------------------------------
 
-The damped output stage, the model's distortion and gain steps were read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, before the stage was changed. The three findings below bear on the damped stage; findings 37 to 43 stay with the gain steps and the model's distortion, which are not built yet.
+The damped output stage, the model's distortion and gain steps were read once against the as-built netlists, the recorded runs and the last sign-off run's loop data, before the stage was changed. The three findings below bear on the damped stage. Findings 37 to 42 stay with the gain steps, which are not built yet, and finding 43 is answered with the model's distortion in the last section.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,23 @@ The damped output stage, the model's distortion and gain steps were read once ag
      - serious
      - The impedance and admittance runs were made on both netlists. The extracted coupling and p-well capacitance are counted in the follower's admittance; neither raises the Q, and the extraction rings at a lower Q than the schematic.
      - resonance bench with and without ``--schematic`` at ss_cold and ff_cold, in runs/resonance.md.
+
+Review of the model's distortion
+--------------------------------
+
+Finding 43 of the same read bears on the model's distortion rows, which were built once the damped stage was final. The mechanism was found first, on the schematic leaves with one part made ideal at a time (runs/hd3_mechanism.md), and the model then carried it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 43
+     - A row holding the model's HD3 within 3 dB at every corner would be judged at tt and the fast corners, where the core gives -75 to -79 dBc and agreement follows second-order effects; a row on the model's settling with lp high would sit in finding 8's ringing band (lp margin 58.5 to 66.9 deg, errors of 31 to 49% before the damped stage).
+     - minor
+     - model_hd3 and lp_model_hd3 hold the model's HD3 within 3 dB at ss_cold and ss_hot, against the extracted core in the model bench; the other corners are recorded, and agree within 1.6 dB in both modes. lp_model_settling holds the settling with lp high within 15% at every corner. It is met at ss_cold only and listed in signoff/pending with its worst figure (44.9% at ff_cold) after three recorded attempts: the extracted lp step does not ring across the band but overshoots after it slews, because the falling driver is starved of current, which the model's fitted poles do not hold.
+     - ``make model`` (runs/model.md on 4601bab) in both modes; ``make hd3-mechanism`` (runs/hd3_mechanism.md, the step with lp high at tt and ff_cold); runs/lp_model_settling.md; the planted fault model_error_dropped, caught by model_hd3.
+
