@@ -6,6 +6,8 @@
 * low-power mode pin at vdd when a row sets lp = 1, low otherwise
 .param lp=0
 vlp lp 0 {lp*vdd}
+* the mode, read by the control block for the record's length
+.csparam lp_mode={lp}
 
 * power-up with en tied high, supply ramped in 100 ns from 0
 vsupply1 vdd1 0 pwl(0 0 100n {vdd})
@@ -46,7 +48,14 @@ xdut4 inp4 inn4 outp4 outn4 vocm4 ibias4 en4 lp vdd4 0 hatba
 set wr_singlescale
 set wr_vecnames
 save v(outp1) v(outn1) v(vocm1) v(outp2) v(outn2) v(vocm2) v(ibias2) v(vdd2) v(outp3) v(outn3) v(vocm3) v(outp4) v(outn4) v(vocm4) v(ibias4) v(vdd4)
-tran 0.2n 3u 0 0.5n
+* record each mode past its row's limit after the last event at 510 ns, so that a case that has
+* not settled reads longer than the limit: 1000 ns with lp low, 2000 ns with lp high
+* A 1 ns step limit moved the worst case by 0.2 ns against 0.5 ns, and one case by 8.6 ns.
+if lp_mode > 0.5
+  tran 0.2n 3u 0 1n
+else
+  tran 0.2n 1.6u 0 1n
+end
 linearize
 wrdata startup.dat v(outp1) v(outn1) v(vocm1) v(outp2) v(outn2) v(vocm2) v(ibias2) v(vdd2) v(outp3) v(outn3) v(vocm3) v(outp4) v(outn4) v(vocm4) v(ibias4) v(vdd4)
 .endc

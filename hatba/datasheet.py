@@ -982,6 +982,16 @@ def _generate(signoff, core, model, spec, datasheet, images, ac, revision, root,
         f"20 ns and down at 220 ns. The right-hand plot shows the rising step's error against the "
         f"0.1% band.{overlay}")
 
+    # read the records and the supply rejection ahead of the model's plots, which take longest
+    log("reading the rejection, compression and common-mode records")
+    blocks["rejection"] = rejection_block(spec, corners, signoff_run, records)
+    log("plotting the supply rejection")
+    pngs["psrr"], tag = psrr_plot(spec, corners)
+    blocks["psrr"] = figure_directive(
+        "psrr", "Supply rejection at every corner",
+        f"Output per volt of vdd at every corner ({tag}), from {signoff_run}: the output common mode (solid) and "
+        f"the differential output without mismatch (dashed), which only the drawn layout's asymmetry sets.")
+
     log("plotting HD3")
     hd3 = by_name["hd3"]
     transistors = row_figures(values, "hd3", spec)
@@ -1008,15 +1018,6 @@ def _generate(signoff, core, model, spec, datasheet, images, ac, revision, root,
         "im3", "IM3 against tone frequency",
         f"IM3 of two equal tones up to the 25 MHz band edge. The points are the im3 bench at 18.6 and "
         f"19.8 MHz ({one_tag(im3.tags.values(), 'im3')}), from {signoff_run}. {model_part}")
-
-    log("reading the rejection, compression and common-mode records")
-    blocks["rejection"] = rejection_block(spec, corners, signoff_run, records)
-    log("plotting the supply rejection")
-    pngs["psrr"], tag = psrr_plot(spec, corners)
-    blocks["psrr"] = figure_directive(
-        "psrr", "Supply rejection at every corner",
-        f"Output per volt of vdd at every corner ({tag}), from {signoff_run}: the output common mode (solid) and "
-        f"the differential output without mismatch (dashed), which only the drawn layout's asymmetry sets.")
 
     if models is not None:
         log("plotting the noise density")

@@ -90,7 +90,18 @@ IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its cu
 
 The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS).
 
-The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' DC curve and the input pair's noise come from them, so signoff reports its two rows as met on the schematic. Its transistor step and loop runs are on the extracted core. `make model` records the model beside the transistors at every corner in runs/model.md, with its IM3 at the im3 bench's two tones and its settling agreement at fit spans of 3, 4, 5 and 6 crossovers, and its 20 MHz multitone record (`make sndr`, ss_hot, 58.5 dB) is in runs/sndr.md; both name their revision and figures. On the damped stage the model's A(s) is the specification's two poles and a zero at every corner in the full mode, its divider carries Cf's zero, and its settling agrees with the transistors' within 2.2 to 11.7% at every span (runs/model.md on revision 21271d9). With lp high it misses 15% at every corner but ss_cold (up to 35.3% at ff_cold at five crossovers); no row holds the model in that mode yet.
+The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' static curves, the input pair's curve and its noise come from them, so signoff reports its rows as met on the schematic. Its transistor step, loop, hd3 and im3 runs are on the extracted core. `make model` records the model beside the transistors at every corner in both modes in runs/model.md, with its settling agreement at fit spans of 3, 4, 5 and 6 crossovers. On the damped stage the model's A(s) is the specification's two poles and a zero at every corner in the full mode, its divider carries Cf's zero, and its settling agrees with the transistors' within 1.2 to 8.3% at the row's span (runs/model.md on revision 4601bab).
+
+The model tells the truth about distortion. `make hd3-mechanism` makes each part of the schematic core ideal in turn under the hd3, im3 and settle benches (runs/hd3_mechanism.md): HD3 at 5 MHz comes from the stage-2 drivers with lp low (at ss_cold, -55.7 dBc as drawn and -87.4 dBc with linear drivers, schematic), whose gate needs more drive as the output nears its 0.9 V peak, and from the followers with lp high. Above the dominant pole the Miller capacitor holds o1 against its own capacitance, so the drivers' gate error reaches o2 times (1 + C1/Cc), and the model now carries that error at the output, with a degenerated input pair held to the pair block's cubic (doc/notes/model_hd3_referral.rst). In the sign-off run of revision c3d6d16 (`make signoff` in the working tree, before the start-up bench changed):
+
+| Row of the project's own | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| The model's HD3 at 5 MHz against the extracted core's, ss_cold and ss_hot | 3 dB or less | 0.94 dB | ss_cold | model against extracted |
+| The same with lp high | 3 dB or less | 1.39 dB | ss_hot | model against extracted |
+| The model's IM3 of the im3 bench's tones against the extracted core's | 2 dB or less | 1.54 dB | ff_hot | model against extracted |
+| The model's settling with lp high against the extracted core's | 15% or less | 44.9%, missed at four corners, listed in signoff/pending | ff_cold | model against extracted |
+
+The extracted core's distortion in these rows comes from the model bench's own shorter hd3 and im3 runs. At tt and the fast corners the model's HD3 agrees within 1.6 dB too (runs/model.md), and with lp high its IM3 is 2.7 to 4.1 dB better than the transistors', with no row, because the tones lie above that mode's band. The settling row with lp high stays open after three recorded attempts (runs/lp_model_settling.md): the extracted lp step overshoots after it slews, because the falling driver is starved of current, which the model's fitted poles do not hold. The 20 MHz multitone record (`make sndr`, ss_hot, seed 1, runs/sndr.md) gives 58.1 dB from the model with its noise; without noise the same nine tones give 61.9 dB in the model and 63.3 dB on the extracted whole IP.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
@@ -156,8 +167,9 @@ The project needs these tools on the machine:
 | `make compression` | steps the mixer's amplitude at ss_cold and ff_hot and records the output swing at 1 dB compression in runs/compression.md (SWEEP_JOBS=1 runs one simulation at a time) |
 | `make cm-range` | sweeps the mixer's common mode at ss_cold and ff_hot and records the range over which the gain stays within 1% of two in runs/cm_range.md |
 | `make signoff` | draws both cells and builds the LEF, then signs off every row at every corner on the extractions, and both drawn cells on their own configuration |
-| `make model` | runs the model bench with the hd3, im3 and noise benches at every corner and writes runs/model.md and runs/model/CORNER.json |
-| `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png |
+| `make model` | runs the model bench with the hd3, im3 and noise benches at every corner in both modes and writes runs/model.md and runs/model/CORNER.json and CORNER_lp.json |
+| `make hd3-mechanism` | runs the hd3, im3 and settle benches on the schematic core with each part made ideal in turn, at the slow corners and in both modes, and writes runs/hd3_mechanism.md |
+| `make sndr` | the model's 20 MHz multitone SNDR record at ss_hot (SNDR_CORNER and SEED change it) into runs/sndr.md and doc/img/sndr.png, with the same tones on the extracted whole IP through the multitone bench (a few minutes) |
 | `make rejection` | runs the psrr and cmrr benches over 30 mismatch samples at tt (REJECTION_SEED sets the draw) and records the worst sample of each figure in runs/rejection.md |
 | `make datasheet` | regenerates the tables and plots of doc/datasheet.rst from the last sign-off run and the model record |
 | `make agreement` | compares the loop bench's T at 1 kHz with A times beta from the ac bench at every corner of the last sign-off run, within 1 dB |
@@ -170,7 +182,7 @@ The project needs these tools on the machine:
 |---|---|
 | cells/ | one hand-written subcircuit per block, hatba_core.spice (OTA and feedback, with drvp and drvn as pins) and hatba.spice (the core with its straps) |
 | benches/ | ngspice decks, one bench a file, and the shared test surroundings |
-| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the SNDR record, the compression and common-mode sweeps, the mismatch rejection record, the LEF writer and the datasheet generator |
+| hatba/ | tables, sizing sheet, measurements, operating-point listing, loop-gain agreement, crossings, the layout script and its picture, the behavioural model, its bench and records, the distortion mechanism bench and its record, the SNDR record and its multitone bench, the compression and common-mode sweeps, the mismatch rejection record, the LEF writer and the datasheet generator |
 | signoff/ | the sign-off configurations of the whole circuit (hatba.toml) and of the drawn cells hatba_core and hatba (hatba_core.toml), the locked limits and the pending list |
 | tests/ | unit tests, the planted faults in faults/ and hand-written test inputs in cases/ |
 | xschem/ | the xschem symbol of hatba, which includes cells/hatba.spice (doc/symbol.rst) |

@@ -44,3 +44,16 @@ The benches that changed with the damped stage were timed alone with `/usr/bin/t
 The loop and ac benches take longer partly because the extracted netlist grew (wider followers, the damper and Cf) and partly because of their post scripts. The start-up bench, four copies of the whole IP for 3 us, is the longest run in CI; it was timed on the earlier design as well to separate the design's share (16%) from the machine's.
 
 With the damped stage and its rows (the gain margins and the closed-loop rise in both modes, the model's fits at four spans), `.ci/run` on a clean clone of revision 7a9c302 with an empty HOME and the shared folder beside it took 1789 s of wall time on the 8-core machine, just inside the 30-minute aim: the unit tests 260 s, the spec check of signoff/hatba.toml 1177 s and its four faults 297 s, and signoff/hatba_core.toml about a minute. The start-up bench's ten runs weigh most. Another shorter bench or a start-up bench of fewer copies is the next place to save time, because the next landing that adds rows will pass 30 minutes.
+
+## The model's distortion
+
+The model bench now also runs o1's admittance with o2 held, a DC sweep of the input-pair block and the hd3 and im3 decks on the extracted core (two periods of the sine ending at 0.6 us, one period of the tones after 0.3 us, both at a 0.5 ns step), and the model's rows hold it in both modes, so `signoff run` makes ten model runs where it made five. The start-up bench was made cheaper to pay for them: the full mode's record ends at 1.6 us in place of 3 us, still 1090 ns after the last event against the row's 1000 ns, and the step limit is 1 ns in place of 0.5 ns (every case's figure within 0.2 ns of the 0.5 ns run at ss_cold and ff_hot, one case 8.6 ns off at ff_cold, the worst case of every corner within 0.2 ns). The test of the datasheet generator reads every record before it draws the model's curves, so its tests of missing inputs fail in seconds. Each bench was timed alone on revision 88b63d3 with the start-up change in the working tree and the machine otherwise idle, with `/usr/bin/time signoff sim signoff/hatba.toml BENCH --corner CORNER`; CPU time is user plus system time of signoff, ngspice and the scripts.
+
+| Bench | Corner | Runs | CPU (s) | Per run (s) | Before, per run (s) |
+|---|---|---|---|---|---|
+| model, with the transistors' hd3 and im3 | ss_cold | 2 (lp low and high) | 238.7 | 119 | 88 to 119 on the damped stage, timed under load |
+| startup | ss_cold | 2 (lp low and high) | 239.8 | 120 | 277, the same bench before the change, timed alone in the same session (553.6 s for both) |
+| startup | ff_hot | 2 (lp low and high) | 256.9 | 128 | |
+| pytest of the whole tests/ folder | | | 199 s of wall time before the datasheet change | | test_datasheet.py alone: 160 s before, 40 s after |
+
+`make signoff` on revision c3d6d16, before the start-up change and with the model's new rows, took 1754 s of wall time and 9164 CPU-seconds: the spec check 1084 s and its five faults 616 s, of which the model bench's runs for cc_0p2pf_model and model_error_dropped take the larger part. The whole `.ci/run` with the start-up change is recorded in the README.
