@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hatba import measure
+from hatba import measure, resonance
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 5e6
@@ -55,14 +55,8 @@ def log(message):
 # netlist reading
 
 def logical(text):
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    # join continuation lines, as the resonance bench does
+    return resonance._logical(text.splitlines())
 
 
 def subcircuits(lines):
