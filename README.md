@@ -134,7 +134,7 @@ On a fresh machine, from the root of a clone with the shared folder beside it:
 | Main job: install the Python packages, then sign off every row at every corner | `make setup signoff` |
 | Tests: install the Python packages, then run the unit tests and the sign-off | `make setup test` |
 
-`.ci/run` runs the second command, after installing make and ngspice where they are missing.
+`.ci/run` runs the second command, after installing make and ngspice where they are missing. On a clean clone of revision 60aba72 with an empty HOME it took 1390 s of wall time on 8 cores and 6168 CPU-seconds: the unit tests 110 s, the spec check of signoff/hatba.toml 638 s and its five faults 591 s, with SIGNOFF OPEN for hatba (only the listed lp_model_settling row open) and SIGNOFF PASS for hatba_core. On a machine of 2 cores the same run would take at least about 52 minutes.
 
 The project needs these tools on the machine:
 

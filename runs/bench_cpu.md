@@ -56,4 +56,4 @@ The model bench now also runs o1's admittance with o2 held, a DC sweep of the in
 | startup | ff_hot | 2 (lp low and high) | 256.9 | 128 | |
 | pytest of the whole tests/ folder | | | 199 s of wall time before the datasheet change | | test_datasheet.py alone: 160 s before, 40 s after |
 
-`make signoff` on revision c3d6d16, before the start-up change and with the model's new rows, took 1754 s of wall time and 9164 CPU-seconds: the spec check 1084 s and its five faults 616 s, of which the model bench's runs for cc_0p2pf_model and model_error_dropped take the larger part. The whole `.ci/run` with the start-up change is recorded in the README.
+`make signoff` on revision c3d6d16, before the start-up change and with the model's new rows, took 1754 s of wall time and 9164 CPU-seconds: the spec check 1084 s and its five faults 616 s, of which the model bench's runs for cc_0p2pf_model and model_error_dropped take the larger part. With the start-up change, `.ci/run` on a clean clone of revision 60aba72 with an empty HOME and the shared folder beside it took 1390 s of wall time and 6168 CPU-seconds (user and system time of the whole run): the unit tests 110 s, the spec check of signoff/hatba.toml 638 s, its five faults 591 s and signoff/hatba_core.toml about a minute.
