@@ -88,7 +88,7 @@ The planted fault of the mode (the second ibias diode wired past its switches, s
 
 IM3 was -29.0 to -35.8 dBc before the input pair was degenerated at twice its current (runs/im3.md, with the levers measured and the three attempts); it is now -47.9 to -57.0 dBc over the corners on the damped stage, and the aim of -50 dBc is missed at ss_cold and ss_hot. The drivers have a supply switch that is off while disabled, which took the current with en low from 1.44 uA (extracted, before it) to under 2 nA. The sweeps that CI does not run give, on the final damped stage, an output swing at 1 dB of compression of 2.18 Vppd at ss_cold and 3.05 Vppd at ff_hot, and a mixer common-mode range for a gain within 1% of two from 0.826 V (ss_cold) and 0.647 V (ff_hot) up to at least 1.4 V (runs/compression.md and runs/cm_range.md, extracted). Over 30 mismatch samples at tt (`make rejection`, runs/rejection.md, on the final cells) the worst rejection from vdd to the differential output is -60.8 dB at 1 MHz and from the mixer common mode -39.5 dB.
 
-The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS). A fifth fault, the drivers' gate error left out of the model's output error, is caught by model_hd3 (18.7 and 21.2 dB against 3 dB at ss_cold and ss_hot, in the CI run of 60aba72).
+The two headroom rows are operating points, which a capacitance extraction does not move, so they run on the schematic leaf blocks. The planted faults were each caught in the same runs: Cc typed as 0.2 pF (by the differential phase margin, and again by the model's predicted margin), a follower's body on vss (by HD3) and the deep n-well left out of the layout script (by LVS). The fault planted with the model's distortion, the drivers' gate error left out of its output error, is caught by model_hd3 (18.7 and 21.2 dB against 3 dB at ss_cold and ss_hot, in the CI run of 60aba72).
 
 The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' static curves, the input pair's curve and its noise come from them, so signoff reports its rows as met on the schematic. Its transistor step, loop, hd3 and im3 runs are on the extracted core. `make model` records the model beside the transistors at every corner in both modes in runs/model.md, with its settling agreement at fit spans of 3, 4, 5 and 6 crossovers. On the damped stage the model's A(s) is the specification's two poles and a zero at every corner in the full mode, its divider carries Cf's zero, and its settling agrees with the transistors' within 1.2 to 8.3% at the row's span (runs/model.md on revision 4601bab).
 
