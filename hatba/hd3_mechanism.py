@@ -12,32 +12,34 @@ from pathlib import Path
 import numpy as np
 
 from hatba import measure, resonance
+from hatba.oppoint import KIT_FET
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 5e6
 PERIODS = 10
 TONES = (18.6e6, 19.8e6)
 STEP_TIMES = (20e-9, 220e-9)
-KIT_FET = re.compile(r"sky130_fd_pr__([np]fet_\w+)$")
 
-# the parts that are made ideal one at a time, each a list of (block instance, device) or a keyword
+# the parts that are made ideal one at a time, each with the devices that it picks and the edit
+# that it makes to each, both defined below
 PARTS = (
     ("switch", "the drivers' supply switch as a linear resistor at its operating point",
-     [("xgain", "xhead")]),
+     ("named", [("xgain", "xhead")], "linear")),
     ("switch_short", "the drivers' supply switch shorted, which also removes its drop",
-     "short"),
-    ("drivers", "the stage-2 drivers", [("xgain", "xm2p"), ("xgain", "xm2n")]),
+     ("named", [("xgain", "xhead")], "short")),
+    ("drivers", "the stage-2 drivers", ("named", [("xgain", "xm2p"), ("xgain", "xm2n")], "linear")),
     ("driver_outputs", "the drivers' drain side: each drain held at its operating point, the current copied to o2 "
-     "with a linear output conductance", "output:xgain:xm2p,xm2n"),
+     "with a linear output conductance", ("named", [("xgain", "xm2p"), ("xgain", "xm2n")], "held_drain")),
     ("driver_inputs", "the drivers' gate side: each vsg held at its operating point, a linear transconductance "
-     "from o1 in its place", "input:xgain:xm2p,xm2n"),
-    ("followers", "the output followers", [("xfol", "xm4p"), ("xfol", "xm4n")]),
-    ("driver_sinks", "the stage-2 sinks", [("xgain", "xm3p"), ("xgain", "xm3n")]),
-    ("follower_sinks", "the followers' sinks", [("xfol", "xm5p"), ("xfol", "xm5n")]),
-    ("junctions", "the junction capacitance on o1 and o2, linear at the operating point", "junctions"),
-    ("cmfb", "every transistor of the CMFB amplifier", "block:xcmfb"),
-    ("pair", "every transistor of the input-pair block (pair, tail and loads)", "block:xin"),
-    ("all", "every transistor of the core", "all"),
+     "from o1 in its place", ("named", [("xgain", "xm2p"), ("xgain", "xm2n")], "held_gate")),
+    ("followers", "the output followers", ("named", [("xfol", "xm4p"), ("xfol", "xm4n")], "linear")),
+    ("driver_sinks", "the stage-2 sinks", ("named", [("xgain", "xm3p"), ("xgain", "xm3n")], "linear")),
+    ("follower_sinks", "the followers' sinks", ("named", [("xfol", "xm5p"), ("xfol", "xm5n")], "linear")),
+    ("junctions", "the junction capacitance on o1 and o2, linear at the operating point",
+     ("on_o1_o2", None, "junction")),
+    ("cmfb", "every transistor of the CMFB amplifier", ("block", "xcmfb", "linear")),
+    ("pair", "every transistor of the input-pair block (pair, tail and loads)", ("block", "xin", "linear")),
+    ("all", "every transistor of the core", ("every", None, "linear")),
 )
 
 # drains on o1 and o2, whose junctions the junctions part makes linear
@@ -109,7 +111,7 @@ OP_PARAMETERS = ("id", "vgs", "vds", "vbs", "gm", "gds", "gmbs", "cgs", "cgd", "
 
 
 def bench_text(bench, header, netlist, lp):
-    # the hd3 or im3 bench with the kit, the edited leaves and absolute paths
+    # the hd3, im3 or settle bench with the kit, the edited leaves and absolute paths
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     text = text.replace(".include cells/hatba.spice",
                         f".include {header}\n.include {netlist}\n.include {ROOT}/cells/hatba.spice")
@@ -173,7 +175,7 @@ def nodesets(nodes):
 
 # ideal parts
 
-def linear_device(name, nodes, kind, op):
+def linear_device(name, nodes, kind, line, op):
     # A linear transconductance, output and body conductance about the operating point, with the
     # gate and junction capacitances there. ngspice reports a PMOS's voltages and current with the
     # signs turned, so one form serves both, written from source to drain for a PMOS.
@@ -193,7 +195,7 @@ def linear_device(name, nodes, kind, op):
     return lines
 
 
-def linear_junction(name, nodes, line, op):
+def linear_junction(name, nodes, kind, line, op):
     # zero the drain's junction and put its capacitance at the operating point in its place
     drain, _, _, body = nodes
     edited = re.sub(r"\b(ad|pd)=\S+", r"\1=0", line)
@@ -235,53 +237,50 @@ def held_gate(name, nodes, kind, line, op):
             f"c{name}_gb {gate} {body} {-op['cgb'] + op['cgbo']:.6e}"]
 
 
-def chosen(part, cells, spans, lines):
-    # the devices that a part makes ideal, as (block, device name, nodes, kind, line index)
-    every = []
-    for block, cell in cells.items():
-        if cell in spans:
-            every += [(block,) + found for found in devices(lines, spans[cell])]
-    if part == "all":
+def shorted(name, nodes, kind, line, op):
+    # a 0 V source from the device's drain to its source, for the supply switch
+    drain, _, source, _ = nodes
+    return [f"v{name.removeprefix('x')}_short {source} {drain} 0"]
+
+
+EDITS = {"linear": linear_device, "junction": linear_junction, "held_drain": held_drain, "held_gate": held_gate,
+         "short": shorted}
+
+
+def chosen(part, every):
+    # the devices that a part picks from every core transistor, each found as
+    # (block, device name, nodes, kind, line index)
+    how, which, _ = part
+    if how == "every":
         return every
-    if part == "junctions":
+    if how == "on_o1_o2":
         return [found for found in every if found[2][0] in O1_O2]
-    if isinstance(part, str) and part.startswith("block:"):
-        return [found for found in every if found[0] == part.split(":")[1]]
-    if isinstance(part, str) and part.split(":")[0] in ("output", "input"):
-        _, block, names = part.split(":")
-        part = [(block, name) for name in names.split(",")]
-    wanted = set(part)
+    if how == "block":
+        return [found for found in every if found[0] == which]
+    wanted = set(which)
     picked = [found for found in every if (found[0], found[1]) in wanted]
     if len(picked) != len(wanted):
         raise MechanismError(f"{len(picked)} of the devices {sorted(wanted)} found")
     return picked
 
 
+def transistors(lines, cells, spans):
+    # every kit transistor of the core's blocks
+    every = []
+    for block, cell in cells.items():
+        if cell in spans:
+            every += [(block,) + found for found in devices(lines, spans[cell])]
+    return every
+
+
 def edited_netlist(lines, cells, spans, part, op):
     lines = list(lines)
-    if part == "short":
-        # the supply switch becomes a 0 V source from vdd to the drivers' source
-        span = spans[cells["xgain"]]
-        for found in devices(lines, span):
-            if found[0] == "xhead":
-                drain, _, source, _ = found[1]
-                lines[found[3]] = f"vhead_short {source} {drain} 0"
-                return lines
-        raise MechanismError("no supply switch xhead in the gain stage")
-    picked = chosen(part, cells, spans, lines)
+    picked = chosen(part, transistors(lines, cells, spans))
     if not picked:
         raise MechanismError(f"no device chosen for {part}")
+    edit = EDITS[part[2]]
     for block, name, nodes, kind, index in picked:
-        parameters = op[f"{block}.{name}"]
-        if part == "junctions":
-            replacement = linear_junction(name, nodes, lines[index], parameters)
-        elif isinstance(part, str) and part.startswith("output:"):
-            replacement = held_drain(name, nodes, kind, lines[index], parameters)
-        elif isinstance(part, str) and part.startswith("input:"):
-            replacement = held_gate(name, nodes, kind, lines[index], parameters)
-        else:
-            replacement = linear_device(name, nodes, kind, parameters)
-        lines[index] = "\n".join(replacement)
+        lines[index] = "\n".join(edit(name, nodes, kind, lines[index], op[f"{block}.{name}"]))
     return lines
 
 
@@ -360,7 +359,7 @@ def run(folder, header, netlist_text, lp, bench):
     # read every core transistor's operating point on the unedited leaves
     (folder / "leaves.spice").write_text("\n".join(lines) + "\n")
     base = bench_text(bench, header, "leaves.spice", lp)
-    every = chosen("all", cells, spans, lines)
+    every = transistors(lines, cells, spans)
     paths = [(f"{block}.{name}", kind) for block, name, _, kind, _ in every]
     output = simulate(folder, "op", op_deck(base, paths))
     op = parse_op(output, len(paths))

@@ -42,7 +42,7 @@ def test_linear_pmos_carries_its_current_and_conductances():
     print("hd3 mechanism: a linear PMOS gives id at its operating point, and gm and gds about it")
     nodes = ["o2p", "o1p", "vsw", "vdd"]
     at_op = {"vsw": 1.608, "o1p": 1.608 - 0.785, "o2p": 1.608 - 0.367, "vdd": 1.608 + 0.0118}
-    lines = mechanism.linear_device("xm2p", nodes, "pfet_01v8_lvt", PMOS)
+    lines = mechanism.linear_device("xm2p", nodes, "pfet_01v8_lvt", "", PMOS)
     terminals, value = current(lines, at_op)
     assert terminals == ["vsw", "o2p"]
     assert value == pytest.approx(315e-6, rel=1e-9)
@@ -58,7 +58,7 @@ def test_linear_nmos_and_held_halves():
     print("hd3 mechanism: a linear NMOS, and a driver with its drain or its gate held, keep the operating point")
     nodes = ["o2p", "vbn", "vss", "vss"]
     at_op = {"vss": 0.0, "vbn": 0.75, "o2p": 1.24}
-    lines = mechanism.linear_device("xm3p", nodes, "nfet_01v8", NMOS)
+    lines = mechanism.linear_device("xm3p", nodes, "nfet_01v8", "", NMOS)
     terminals, value = current(lines, at_op)
     assert terminals == ["o2p", "vss"]
     assert value == pytest.approx(315e-6, rel=1e-9)
@@ -80,16 +80,16 @@ def test_parts_edit_the_right_devices():
     spans = mechanism.subcircuits(lines)
     cells = mechanism.block_cells(CORE)
     op = {"xgain.xm2p": PMOS, "xgain.xm3p": NMOS, "xgain.xhead": PMOS}
-    drivers = mechanism.edited_netlist(lines, cells, spans, [("xgain", "xm2p")], op)
+    drivers = mechanism.edited_netlist(lines, cells, spans, ("named", [("xgain", "xm2p")], "linear"), op)
     assert any(line.startswith("bxm2p_linear vsw o2p") for line in drivers)
     assert any(line.startswith("xm3p ") for line in drivers)
-    short = mechanism.edited_netlist(lines, cells, spans, "short", op)
+    short = mechanism.edited_netlist(lines, cells, spans, ("named", [("xgain", "xhead")], "short"), op)
     assert "vhead_short vdd vsw 0" in short
-    junctions = "\n".join(mechanism.edited_netlist(lines, cells, spans, "junctions", op))
+    junctions = "\n".join(mechanism.edited_netlist(lines, cells, spans, ("on_o1_o2", None, "junction"), op))
     assert "xm2p o2p o1p vsw vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=0 as=92.8 pd=0" in junctions
     assert "cxm3p_junction o2p vss" in junctions
     with pytest.raises(mechanism.MechanismError):
-        mechanism.edited_netlist(lines, cells, spans, [("xgain", "xm9p")], op)
+        mechanism.edited_netlist(lines, cells, spans, ("named", [("xgain", "xm9p")], "linear"), op)
 
 
 def test_operating_point_lines_are_checked():
