@@ -141,10 +141,17 @@ def read_figures(folder):
         raise CrossingError(f"{folder}: no run.log or post.log")
     figures = {}
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures.setdefault(match.group(1), []).append(match.group(2))
+        log_figures(log, figures)
+    return figures
+
+
+def log_figures(path, figures=None):
+    # every 'name = text' line of one log, added in order to figures
+    figures = {} if figures is None else figures
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
     return figures
 
 

@@ -528,7 +528,7 @@ def model_block(models, rows_by_name, corners, model_run, signoff_run):
 def distortion_block(models, low_power, rows_by_name, corners, model_run, signoff_run):
     # HD3 and IM3 of the model against the model bench's extracted core in both modes, with the
     # sign-off rows' figures on the whole IP beside them
-    if models is None or low_power is None:
+    if models is None:
         return ("The model was not run for this datasheet, so the distortion of the model and of the model "
                 f"bench's transistors is {NOT_RUN}.")
     body = []

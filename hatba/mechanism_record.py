@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hatba.crossings import FIGURE, CrossingError, revision, values
+from hatba.crossings import CrossingError, log_figures, revision, values
 from hatba.hd3_mechanism import PARTS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,11 +57,7 @@ def read_setting(bench, corner, lp, out):
             / "command.log")
     if not path.is_file():
         raise RecordError(f"{name(bench, corner, lp)}: no {path}")
-    printed = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed.setdefault(match.group(1), []).append(match.group(2))
+    printed = log_figures(path)
     if bench == "settle":
         wanted = [f"{part}_{key}" for part in ["base"] + [part for part, _, _ in PARTS]
                   for key in ("settle_ns", "overshoot_pct")]

@@ -52,7 +52,6 @@ def deck(header, netlist, tones, resolution, samples, start_up=sndr.START_UP):
     skip = int(math.ceil(start_up / step))
     end = (skip + samples) * step
     lines = common_lines(header, netlist, "HATBA multitone record of the whole IP")
-    lines.append(f".include {Path(__file__).resolve().parent.parent / 'cells' / 'hatba.spice'}")
     for side, sign, last in (("p", 1, "mixp"), ("n", -1, "mixn")):
         previous = "0"
         for index, (bin_, phase, amplitude) in enumerate(zip(tones.bins, tones.phases, tones.amplitudes)):

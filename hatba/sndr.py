@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hatba.crossings import CrossingError, log_figures, values
 from hatba.model import Corner, ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -297,17 +298,11 @@ def transistor_run(corner_name, tones, resolution, samples, folder, log=print):
     path = out / "spec" / "multitone" / corner_name / "command.log"
     if finished.returncode != 0 or not path.is_file():
         raise SndrError(f"the multitone bench failed, see {folder / 'signoff.log'}")
-    printed = {}
-    for line in path.read_text().splitlines():
-        words = line.split(" = ")
-        if len(words) == 2:
-            printed[words[0].strip()] = words[1].strip()
+    printed = log_figures(path)
     try:
-        figures = [float(printed[key]) for key in ("sndr_db", "spur_dbc", "spur_mhz")]
-    except (KeyError, ValueError) as error:
-        raise SndrError(f"{path}: no figure {error}") from None
-    if not all(math.isfinite(value) for value in figures):
-        raise SndrError(f"{path}: a figure is not finite")
+        figures = [values(printed, key)[-1] for key in ("sndr_db", "spur_dbc", "spur_mhz")]
+    except CrossingError as error:
+        raise SndrError(f"{path}: {error}") from None
     command = f"HATBA_TONES={tones_path.relative_to(ROOT) if tones_path.is_relative_to(ROOT) else tones_path} " \
               + shlex.join(arguments[:-2])
     return (*figures, command)
