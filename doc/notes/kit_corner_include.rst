@@ -11,4 +11,4 @@ The kit's corner file (corners/ss.spice and its kin) includes all.spice by a rel
 
 Fix
 ---
-Every file that the mechanism bench writes for a case takes the prefix ideal_, so no run file shares a name with a file that the kit includes by a relative path. The sweep then gave 385 uA at most and a transconductance of 2.24 mS at ss_cold, and the model bench's own pair sweep runs in a folder that holds no such file.
+Every file that the mechanism bench writes for a case takes the prefix ideal_, so no run file shares a name with a file that the kit includes by a relative path. The same sweep, made by hand outside the project on the schematic at ss_cold, then gave 385 uA at most and a transconductance of 2.24 mS, and the model bench's own pair sweep runs in a folder that holds no such file.

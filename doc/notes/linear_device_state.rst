@@ -3,7 +3,7 @@ The second state of linear devices
 
 Failure
 -------
-In the first runs of the HD3 mechanism bench the cases with the followers or their sinks made linear gave a fundamental of 6 and 38 mV in place of 0.4 V, with HD3 of -8 and -37 dBc.
+In the first runs of the HD3 mechanism bench at ss_cold (schematic, on the uncommitted first form of the bench) the cases with the followers or their sinks made linear gave a fundamental of 6 and 38 mV in place of 0.4 V, with HD3 of -8 and -37 dBc.
 
 Cause
 -----
@@ -11,4 +11,4 @@ A linear device never cuts off, so the edited core has a second operating point 
 
 Fix
 ---
-Each edited circuit starts from the operating point of the unedited leaves, given as a .nodeset of every node. Every case then has the drawn circuit's output level within 0.1% (runs/hd3_mechanism.md).
+Each edited circuit starts from the operating point of the unedited leaves, given as a .nodeset of every node. Every case then has the drawn circuit's output level within 0.3% (``make hd3-mechanism`` on revision 4601bab, schematic, runs/hd3_mechanism.md).

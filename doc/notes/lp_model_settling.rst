@@ -7,7 +7,7 @@ The row lp_model_settling holds the model's 0.1% settling within 15% of the extr
 
 Cause
 -----
-With lp high the extracted step overshoots after it slews (2.7% at tt, none with lp low) and then settles slowly, while a 1 mV step on the same core settles in 20 ns with no overshoot. The settle case of ``make hd3-mechanism`` (runs/hd3_mechanism.md) takes the overshoot away when only the drivers' gate side is made linear: during the edge the Miller capacitor and o2 draw about 120 uA from drivers that carry about 155 uA with lp high, so the falling driver is starved and its gate voltage departs from the linear value, which o1 gives back slowly after the edge. The model's fitted poles and its instantaneous output error hold no such memory.
+With lp high the extracted step overshoots after it slews (2.7% at tt, none with lp low) and then settles slowly, while a 1 mV step on the same core settles in 20 ns with no overshoot (extracted, a check kept outside the project, runs/lp_model_settling.md). The settle case of ``make hd3-mechanism`` on revision 4601bab (schematic, runs/hd3_mechanism.md) takes the overshoot away when only the drivers' gate side is made linear: during the edge the Miller capacitor and o2 draw about 120 uA from drivers that carry about 155 uA with lp high, so the falling driver is starved and its gate voltage departs from the linear value, which o1 gives back slowly after the edge. The model's fitted poles and its instantaneous output error hold no such memory.
 
 Fix
 ---

@@ -92,7 +92,7 @@ The two headroom rows are operating points, which a capacitance extraction does 
 
 The model bench lists the schematic leaf blocks beside the extracted core, because the output stages' static curves, the input pair's curve and its noise come from them, so signoff reports its rows as met on the schematic. Its transistor step, loop, hd3 and im3 runs are on the extracted core. `make model` records the model beside the transistors at every corner in both modes in runs/model.md, with its settling agreement at fit spans of 3, 4, 5 and 6 crossovers. On the damped stage the model's A(s) is the specification's two poles and a zero at every corner in the full mode, its divider carries Cf's zero, and its settling agrees with the transistors' within 1.2 to 8.3% at the row's span (runs/model.md on revision 4601bab).
 
-The model tells the truth about distortion. `make hd3-mechanism` makes each part of the schematic core ideal in turn under the hd3, im3 and settle benches (runs/hd3_mechanism.md): HD3 at 5 MHz comes from the stage-2 drivers with lp low (at ss_cold, -55.7 dBc as drawn and -87.4 dBc with linear drivers, schematic), whose gate needs more drive as the output nears its 0.9 V peak, and from the followers with lp high. Above the dominant pole the Miller capacitor holds o1 against its own capacitance, so the drivers' gate error reaches o2 times (1 + C1/Cc), and the model now carries that error at the output, with a degenerated input pair held to the pair block's cubic (doc/notes/model_hd3_referral.rst). In the sign-off run of revision c3d6d16 (`make signoff` in the working tree, before the start-up bench changed):
+The model tells the truth about distortion. `make hd3-mechanism` makes each part of the schematic core ideal in turn under the hd3, im3 and settle benches (runs/hd3_mechanism.md): HD3 at 5 MHz comes from the stage-2 drivers with lp low (at ss_cold, -55.7 dBc as drawn and -87.4 dBc with linear drivers, schematic, on revision 4601bab), whose gate needs more drive as the output nears its 0.9 V peak, and from the followers with lp high. Above the dominant pole the Miller capacitor holds o1 against its own capacitance, so the drivers' gate error reaches o2 times (1 + C1/Cc), and the model now carries that error at the output, with a degenerated input pair held to the pair block's cubic (doc/notes/model_hd3_referral.rst). In the sign-off run of revision c3d6d16 (`make signoff` in the working tree, before the start-up bench changed):
 
 | Row of the project's own | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ The model tells the truth about distortion. `make hd3-mechanism` makes each part
 | The model's IM3 of the im3 bench's tones against the extracted core's | 2 dB or less | 1.54 dB | ff_hot | model against extracted |
 | The model's settling with lp high against the extracted core's | 15% or less | 44.9%, missed at four corners, listed in signoff/pending | ff_cold | model against extracted |
 
-The extracted core's distortion in these rows comes from the model bench's own shorter hd3 and im3 runs. At tt and the fast corners the model's HD3 agrees within 1.6 dB too (runs/model.md), and with lp high its IM3 is 2.7 to 4.1 dB better than the transistors', with no row, because the tones lie above that mode's band. The settling row with lp high stays open after three recorded attempts (runs/lp_model_settling.md): the extracted lp step overshoots after it slews, because the falling driver is starved of current, which the model's fitted poles do not hold. The 20 MHz multitone record (`make sndr`, ss_hot, seed 1, runs/sndr.md) gives 58.1 dB from the model with its noise; without noise the same nine tones give 61.9 dB in the model and 63.3 dB on the extracted whole IP.
+The extracted core's distortion in these rows comes from the model bench's own shorter hd3 and im3 runs. At tt and the fast corners the model's HD3 agrees within 1.6 dB too (`make model` on revision 4601bab, model against extracted, runs/model.md), and with lp high its IM3 is 2.7 to 4.1 dB better than the transistors', with no row, because the tones lie above that mode's band. The settling row with lp high stays open after three recorded attempts (runs/lp_model_settling.md): the extracted lp step overshoots after it slews, because the falling driver is starved of current, which the model's fitted poles do not hold. The 20 MHz multitone record (`make sndr`, ss_hot, seed 1, runs/sndr.md, with the model of revision 4601bab) gives 58.1 dB from the model with its noise; without noise the same nine tones give 61.9 dB in the model and 63.3 dB on the extracted whole IP.
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, biasing and enable, the figures at every corner with their sources, plots and the layout.
 
